@@ -25,6 +25,10 @@ shell ln -sf $ROOT/build/cosim/dh_sequencer.vvp build/cosim/dh_sequencer.vvp
 save v(tmon) v(vmon) v(clk) v(sdo) v(sdo_valid) v(busy) v(test) i(vdd)
 save v(trig0) v(wl_en0) v(wl_en1) v(wl_en2) v(wl_en3) v(wl_en4) v(wl_en5) v(wl_en6) v(wl_en7)
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+save v(trig1) v(trig2) v(trig3) v(trig4) v(trig5) v(trig6) v(trig7) v(skl_en) v(skr_en) v(blpre_n) v(sae)
+save v(xm.trign0_far) v(xm.trigp0_far) v(xm.trign1_far) v(xm.trigp1_far) v(xm.trign2_far) v(xm.trigp2_far) v(xm.trign3_far) v(xm.trigp3_far) v(xm.trign4_far) v(xm.trigp4_far) v(xm.trign5_far) v(xm.trigp5_far) v(xm.trign6_far) v(xm.trigp6_far) v(xm.trign7_far) v(xm.trigp7_far)
+save v(xm.wl0_far) v(xm.wl1_far) v(xm.wl2_far) v(xm.wl3_far) v(xm.wl4_far) v(xm.wl5_far) v(xm.wl6_far) v(xm.wl7_far) v(xm.sae_far)
+save v(xm.bl0_far) v(xm.blb0_far) v(xm.bl1_far) v(xm.blb1_far) v(xm.bl2_far) v(xm.blb2_far) v(xm.bl3_far) v(xm.blb3_far) v(xm.bl4_far) v(xm.blb4_far) v(xm.bl5_far) v(xm.blb5_far) v(xm.bl6_far) v(xm.blb6_far) v(xm.bl7_far) v(xm.blb7_far)
 save v(xm.xarray.xr0c0.vl) v(xm.xarray.xr0c0.vr) v(xm.xarray.xr0c1.vl) v(xm.xarray.xr0c1.vr) v(xm.xarray.xr0c2.vl) v(xm.xarray.xr0c2.vr) v(xm.xarray.xr0c3.vl) v(xm.xarray.xr0c3.vr) v(xm.xarray.xr0c4.vl) v(xm.xarray.xr0c4.vr) v(xm.xarray.xr0c5.vl) v(xm.xarray.xr0c5.vr) v(xm.xarray.xr0c6.vl) v(xm.xarray.xr0c6.vr) v(xm.xarray.xr0c7.vl) v(xm.xarray.xr0c7.vr)
 save v(xm.xarray.xr1c0.vl) v(xm.xarray.xr1c0.vr) v(xm.xarray.xr1c1.vl) v(xm.xarray.xr1c1.vr) v(xm.xarray.xr1c2.vl) v(xm.xarray.xr1c2.vr) v(xm.xarray.xr1c3.vl) v(xm.xarray.xr1c3.vr) v(xm.xarray.xr1c4.vl) v(xm.xarray.xr1c4.vr) v(xm.xarray.xr1c5.vl) v(xm.xarray.xr1c5.vr) v(xm.xarray.xr1c6.vl) v(xm.xarray.xr1c6.vr) v(xm.xarray.xr1c7.vl) v(xm.xarray.xr1c7.vr)
 save v(xm.xarray.xr2c0.vl) v(xm.xarray.xr2c0.vr) v(xm.xarray.xr2c1.vl) v(xm.xarray.xr2c1.vr) v(xm.xarray.xr2c2.vl) v(xm.xarray.xr2c2.vr) v(xm.xarray.xr2c3.vl) v(xm.xarray.xr2c3.vr) v(xm.xarray.xr2c4.vl) v(xm.xarray.xr2c4.vr) v(xm.xarray.xr2c5.vl) v(xm.xarray.xr2c5.vr) v(xm.xarray.xr2c6.vl) v(xm.xarray.xr2c6.vr) v(xm.xarray.xr2c7.vl) v(xm.xarray.xr2c7.vr)

@@ -7,11 +7,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from dhomark.rawfile import read_plot
-from dhomark.readout import charge, crossings, latched_bits, level, shifted_bits, word
+from dhomark.readout import (charge, crossings, edge_delays, idle_current, last_crossing, latched_bits, level,
+                             lowest_high, low_node_peak, pulse, shifted_bits, single_crossing, split_at, word)
 
 ROWS = COLUMNS = 8
 TSTOP = 98e-6
 BEFORE_READ = 50e-9        # cell state is taken this long before the word line rises
+READ_GUARD = 250e-9        # a quarter cycle around WL_EN, far beyond the word-line driver's delay
+
+# The idle window keeps this far from the control edges on either side. The nodes settle within tens of
+# nanoseconds of an edge, but the simulated supply current rings by a few uA about its mean until the
+# clock's next breakpoint, up to half a cycle later, so the margin is a whole cycle.
+IDLE_MARGIN = 1e-6
 
 
 def main():
@@ -23,59 +30,126 @@ def main():
     time = plot["time"]
     threshold = vlogic / 2
 
+    def vector(name):
+        if name not in plot:
+            raise SystemExit(f"macro.raw holds no vector {name}")
+        return plot[name]
+
     # SERIAL OUTPUT
-    _, bits = shifted_bits(time, plot["v(clk)"], plot["v(sdo)"], plot["v(sdo_valid)"], threshold)
+    _, bits = shifted_bits(time, vector("v(clk)"), vector("v(sdo)"), vector("v(sdo_valid)"), threshold)
     if bits.size < ROWS * COLUMNS + COLUMNS:
         raise SystemExit(f"only {bits.size} bits shifted out")
     identity, mask = bits[:ROWS * COLUMNS], bits[ROWS * COLUMNS:ROWS * COLUMNS + COLUMNS]
 
     # CELL STATES BEFORE EACH READ
     def row_states(row, read_time):
-        return np.array([latched_bits(time, plot[f"v(xm.xarray.xr{row}c{column}.vl)"],
-                                      plot[f"v(xm.xarray.xr{row}c{column}.vr)"], read_time - BEFORE_READ)
+        return np.array([latched_bits(time, vector(f"v(xm.xarray.xr{row}c{column}.vl)"),
+                                      vector(f"v(xm.xarray.xr{row}c{column}.vr)"), read_time - BEFORE_READ)
                          for column in range(COLUMNS)])
 
-    test_start = crossings(time, plot["v(test)"], threshold)
+    test_start = crossings(time, vector("v(test)"), threshold)
     if test_start.size != 1:
         raise SystemExit("test input did not rise once")
     expected = []
     for row in range(ROWS):
-        reads = crossings(time, plot[f"v(wl_en{row})"], threshold)
+        reads = crossings(time, vector(f"v(wl_en{row})"), threshold)
         normal = reads[reads < test_start[0]]
         if normal.size != 1:
             raise SystemExit(f"row {row}: {normal.size} word-line pulses in the normal read")
         expected.append(row_states(row, normal[0]))
     expected = np.concatenate(expected)
-    test_reads = crossings(time, plot["v(wl_en0)"], threshold)
+    test_reads = crossings(time, vector("v(wl_en0)"), threshold)
     test_reads = test_reads[test_reads > test_start[0]]
     if test_reads.size != 2:
         raise SystemExit(f"row 0: {test_reads.size} word-line pulses in the test mode, expected 2")
     expected_mask = row_states(0, test_reads[0]) ^ row_states(0, test_reads[1])
 
     # ENERGY OVER GENERATION AND NORMAL READOUT
-    busy_rise = crossings(time, plot["v(busy)"], threshold)
-    busy_fall = crossings(time, plot["v(busy)"], threshold, rising=False)
+    busy_rise = crossings(time, vector("v(busy)"), threshold)
+    busy_fall = crossings(time, vector("v(busy)"), threshold, rising=False)
     if busy_rise.size < 1 or busy_fall.size < 1:
         raise SystemExit("busy did not rise and fall")
-    supply_current = -plot["i(vdd)"]
+    supply_current = -vector("i(vdd)")
     window = (time >= busy_rise[0]) & (time <= busy_fall[0])
     energy = charge(time, supply_current, busy_rise[0], busy_fall[0]) * vdd
 
+    # IDLE CURRENT BETWEEN THE ID READ AND THE TEST MODE
+    controls = [(vector(f"v(trig{row})"), False) for row in range(ROWS)]
+    controls += [(vector(f"v(wl_en{row})"), False) for row in range(ROWS)]
+    controls += [(vector("v(sae)"), False), (vector("v(skl_en)"), False), (vector("v(skr_en)"), False),
+                 (vector("v(blpre_n)"), True)]
+    try:
+        idle, _ = idle_current(time, supply_current, controls, threshold, test_start[0], IDLE_MARGIN)
+    except ValueError as error:
+        raise SystemExit(f"idle current: {error}")
+
+    # TRIGGER ORDER AT THE FAR END OF EACH ROW
+    overlaps, fall_leads, generations = [], [], {}
+    for row in range(ROWS):
+        trign, trigp = vector(f"v(xm.trign{row}_far)"), vector(f"v(xm.trigp{row}_far)")
+        try:
+            overlaps.append(edge_delays(time, trign, trigp, vdd / 2))
+            fall_leads.append(edge_delays(time, trign, trigp, vdd / 2, rising=False))
+        except ValueError as error:
+            raise SystemExit(f"row {row}, TRIGN and TRIGP: {error}")
+        generations[row] = overlaps[-1].size
+    overlaps, fall_leads = np.concatenate(overlaps), np.concatenate(fall_leads)
+
+    # READ MARGINS OVER EVERY WORD-LINE PULSE
+    strobe = vector("v(xm.sae_far)")
+    splits, low_nodes, q_levels = [], [], []
+    for row in range(ROWS):
+        rises = crossings(time, vector(f"v(wl_en{row})"), threshold)
+        falls = crossings(time, vector(f"v(wl_en{row})"), threshold, rising=False)
+        if rises.size != falls.size or np.any(falls <= rises) or np.any(rises[1:] <= falls[:-1]):
+            raise SystemExit(f"row {row}: word-line enable edges do not pair up")
+        if rises.size != generations[row]:
+            raise SystemExit(f"row {row}: {rises.size} reads but {generations[row]} generations")
+        for enable_rise, enable_fall in zip(rises, falls):
+            try:
+                word_rise, word_fall = pulse(time, vector(f"v(xm.wl{row}_far)"), vdd / 2,
+                                             enable_rise - READ_GUARD, enable_fall + READ_GUARD)
+                sense = single_crossing(time, strobe, threshold, word_rise, word_fall)
+                sense_end = single_crossing(time, vector("v(sae)"), threshold, sense, enable_fall + READ_GUARD,
+                                            rising=False)
+                sample = last_crossing(time, vector("v(clk)"), threshold, sense_end)
+                states = row_states(row, enable_rise)
+                for column in range(COLUMNS):
+                    split = split_at(time, vector(f"v(xm.bl{column}_far)"), vector(f"v(xm.blb{column}_far)"),
+                                     sense)
+                    splits.append(split if states[column] else -split)
+                    low_nodes.append(low_node_peak(time, vector(f"v(xm.xarray.xr{row}c{column}.vl)"),
+                                                   vector(f"v(xm.xarray.xr{row}c{column}.vr)"), word_rise, word_fall))
+                    q_levels.append(level(time, vector(f"v(q{column})"), sample))
+            except ValueError as error:
+                raise SystemExit(f"row {row}, read at {enable_rise * 1e6:.3f} us: {error}")
+    try:
+        q_high_min = lowest_high(q_levels, threshold)
+    except ValueError as error:
+        raise SystemExit(f"Q: {error}")
+
     # ROW 0 AS THE SEQUENCER SAW IT
-    capture = crossings(time, plot["v(trig0)"], threshold, rising=False)[0]
-    latched_row0 = [int(level(time, plot[f"v(q{column})"], capture) > threshold) for column in range(COLUMNS)]
+    capture = crossings(time, vector("v(trig0)"), threshold, rising=False)[0]
+    latched_row0 = [int(level(time, vector(f"v(q{column})"), capture) > threshold) for column in range(COLUMNS)]
 
     print(f"bits_matched = {int(np.sum(identity == expected))}")
     print(f"mask_matched = {int(np.sum(mask == expected_mask))}")
     print(f"energy_pj_per_bit = {energy / (ROWS * COLUMNS) * 1e12:.3f}")
     print(f"peak_current_ma = {supply_current[window].max() * 1e3:.2f}")
+    print(f"idle_current_ua = {idle * 1e6:.4g}")
+    print(f"t_ov_min_ns = {overlaps.min() * 1e9:.3f}")
+    print(f"t_ov_max_ns = {overlaps.max() * 1e9:.3f}")
+    print(f"trig_fall_lead_min_ns = {fall_leads.min() * 1e9:.3f}")
+    print(f"bitline_split_min_v = {min(splits):.3f}")
+    print(f"low_node_rise_max_v = {max(low_nodes):.3f}")
+    print(f"q_high_min_v = {q_high_min:.3f}")
+    print(f"reads = {len(splits) // COLUMNS}")
     print(f"id_low = {word(identity[:32])}")
     print(f"id_high = {word(identity[32:])}")
     print(f"ones = {int(identity.sum())}")
     print(f"mask_ones = {int(mask.sum())}")
     print(f"row0_shifted = {word(identity[:COLUMNS])}")
     print(f"row0_q_latched = {word(latched_row0)}")
-    print(f"row0_q_min_high_v = {min([level(time, plot[f'v(q{c})'], capture) for c in range(COLUMNS) if latched_row0[c]] or [vlogic]):.3f}")
 
 
 if __name__ == "__main__":
