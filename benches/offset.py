@@ -6,10 +6,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from dhomark import counts
-from dhomark.bench import (MONITOR, Conditions, chunk_seed, held_difference, nominal_header, prepare, run_batch,
-                           seeded_header)
-from dhomark.rawfile import read_plot
+from dhomark import counts, wiring
+from dhomark.bench import (BIAS_CELL, MONITOR, Conditions, held_difference, held_differences, nominal_header, prepare,
+                           read_branch_voltage)
 from dhomark.session import Session
 from dhomark.trip import NoChange, bisect_trips, find_trip
 
@@ -20,8 +19,8 @@ TSTOP = 10e-9
 SEARCH_SPAN = 60e-6        # about 3 sigma of the branch difference either side
 WIDENINGS = 3
 CALIBRATION_SPAN = 25e-6   # around each cell's own held difference
-TRIG_WIRE = "11f"
-SKEW_WIRE = "96f"
+TRIG_WIRE = f"{wiring.row_line().capacitance_ff:.2f}f"      # outside the cells, as in the macro
+SKEW_WIRE = f"{wiring.skew_line().capacitance_ff:.2f}f"
 HOLD = "0.1"
 UNDECIDED = 1e-3           # volts between VL and VR at the end of a transient
 
@@ -29,7 +28,7 @@ UNDECIDED = 1e-3           # volts between VL and VR at the end of a transient
 def stimulus():
     return [
         "Vdd vdd 0 {vdd}",
-        MONITOR,
+        *MONITOR,
         "Vtrig trigsource 0 pwl(0 0 0.3n 0 0.4n {vdd})",
         "Rtrig trigsource trig 500",
         "Vskl sklsource 0 0",
@@ -89,7 +88,7 @@ def nominal_searches(conditions):
         f".include {header}",
         f".include {conditions.netlist}",
         *stimulus(),
-        "XB vdd vdd 0 vdd 0 0 0 slb srb vdd 0 dh_bitcell",
+        BIAS_CELL,
         "XH0 vdd vdd 0 0 0 0 0 slh0 srh0 vdd 0 dh_bitcell",
         "XH1 vdd vdd 0 0 0 vdd 0 slh1 srh1 vdd 0 dh_bitcell",
         "Vhl0 slh0 0 0", "Vhr0 srh0 0 0", "Vhl1 slh1 0 0", "Vhr1 srh1 0 0",
@@ -98,7 +97,7 @@ def nominal_searches(conditions):
     ]
     with Session(lines) as session:
         session.run("op")
-        branch_voltage = 0.5 * (session.vector("v(slb)")[0] + session.vector("v(srb)")[0])
+        branch_voltage = read_branch_voltage(session.vector)
         for source in ("vhl0", "vhr0", "vhl1", "vhr1"):
             session.command(f"alter {source} dc={branch_voltage:.6f}")
         session.run("op")
@@ -111,27 +110,6 @@ def nominal_searches(conditions):
             session.command(f"alter vskr dc={conditions.vdd if right else 0}")
             trips[name] = widening_search(decide)
     return branch_voltage, skew, trips
-
-
-def held_population(conditions, branch_voltage):
-    """Held branch differences of HELD_CELLS mismatched cells, a chunk per ngspice process."""
-    differences = []
-    for number in range(HELD_CELLS // CHUNK):
-        header = seeded_header(conditions.header, conditions.folder, chunk_seed(conditions.seed, number),
-                               f"chunk{number}")
-        lines = ["* offset bench, held cells", f".include {header}", f".include {conditions.netlist}",
-                 "Vdd vdd 0 {vdd}", MONITOR]
-        for cell in range(CHUNK):
-            lines.append(f"X{cell} vdd vdd 0 0 0 0 0 sl{cell} sr{cell} vdd 0 dh_bitcell")
-            lines.append(f"Vhl{cell} sl{cell} 0 {branch_voltage:.6f}")
-            lines.append(f"Vhr{cell} sr{cell} 0 {branch_voltage:.6f}")
-        held = " ".join(f"i(vhl{cell}) i(vhr{cell})" for cell in range(CHUNK))
-        raw = f"held{number}.raw"
-        lines += [".control", "op", f"write {raw} v(tmon) v(vmon) {held}", "quit", ".endc", ".end"]
-        run_batch(lines, conditions.folder, f"held{number}")
-        plot = read_plot(conditions.folder / raw, temperature=conditions.temp, supply=conditions.vdd)
-        differences.append(held_difference(plot.__getitem__, CHUNK))
-    return np.concatenate(differences)
 
 
 def calibration(conditions, branch_voltage):
@@ -162,7 +140,8 @@ def main():
     os.chdir(conditions.folder)
 
     branch_voltage, skew, trips = nominal_searches(conditions)
-    sigma = held_population(conditions, branch_voltage).std(ddof=1)
+    held = held_differences(conditions, branch_voltage, HELD_CELLS, CHUNK, "* offset bench, held cells")
+    sigma = held.std(ddof=1)
     difference, calibrated = calibration(conditions, branch_voltage)
 
     skew_trip = 0.5 * (trips["left"] - trips["right"])
