@@ -1,8 +1,11 @@
 PYTHON ?= python3
+# The layout scripts need the klayout module, which the machine's EDA Python carries.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIG := signoff/dhomark.toml
+CELL_CONFIG := signoff/dhomark_cell.toml
 
-.PHONY: all levels test signoff id check clean
-all: cosim levels
+.PHONY: all levels layout test signoff id check clean
+all: cosim levels layout
 
 include mk/sequencer.mk
 
@@ -10,18 +13,27 @@ levels:
 	$(PYTHON) levels/make_levels.py
 	git diff --exit-code -- levels/dh_array.spice levels/dh_macro.spice
 
+layout: build/gds/dh_bitcell.gds build/gds/dh_array.gds
+
+build/gds/dh_bitcell.gds: layout/dh_bitcell.py
+	$(KLAYOUT_PYTHON) layout/dh_bitcell.py $@
+
+build/gds/dh_array.gds: layout/dh_array.py layout/dh_bitcell.py
+	$(KLAYOUT_PYTHON) layout/dh_array.py $@
+
 test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run $(CONFIG)
+	signoff run $(CONFIG); first=$$?; signoff run $(CELL_CONFIG); second=$$?; exit $$((first || second))
 
 # One ID read of the macro at typical, with its figures.
 id: all
 	signoff sim $(CONFIG) macro --corner tt
 
 check: all test
-	signoff run $(CONFIG); status=$$?; echo "PENDING (signoff/pending):"; cat signoff/pending; exit $$status
+	signoff run $(CONFIG); first=$$?; signoff run $(CELL_CONFIG); second=$$?; \
+	echo "PENDING (signoff/pending):"; cat signoff/pending; exit $$((first || second))
 
 clean:
 	rm -rf build

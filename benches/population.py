@@ -5,7 +5,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from dhomark import counts
+from dhomark import counts, wiring
 from dhomark.bench import MONITOR, Conditions, chunk_seed, held_difference, nominal_header, run_batch, seeded_header
 from dhomark.rawfile import read_plot
 
@@ -16,8 +16,8 @@ SKEW_FANOUT = 40           # cells on one skew driver (64 in the macro)
 REFERENCE = (1.80, 27.0)
 SUPPLY_TEMPERATURE = [(1.62, 0.0), (1.62, 70.0), (1.98, 0.0), (1.98, 70.0)]
 TSTOP = 10e-9
-TRIG_WIRE = "11f"          # 8 cells of 14 um at 0.1 fF/um
-SKEW_WIRE = "60f"          # 40 of the 64 cells' share of the skew line
+TRIG_WIRE = f"{wiring.row_line().capacitance_ff:.2f}f"    # outside the cells, as in the macro
+SKEW_WIRE = f"{wiring.skew_line().capacitance_ff * SKEW_FANOUT / (wiring.ROWS * wiring.COLUMNS):.2f}f"
 HOLD = "0.1"
 
 
@@ -66,7 +66,7 @@ def deck(conditions, header, prefix, branch_voltage, runs):
         "",
         "* SUPPLY AND STIMULUS",
         f"Vdd vdd 0 {REFERENCE[0]}",
-        MONITOR,
+        *MONITOR,
         f"Vtrig trigsource 0 pwl(0 0 0.3n 0 0.4n {REFERENCE[0]})",
         "Rtrig trigsource trig 500",
         "Vskl sklsource 0 0",

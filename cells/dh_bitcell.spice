@@ -39,14 +39,9 @@ XMSR SR SKR SK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 * BRANCH NODE CAPACITORS
 * SL and SR must stay at their overlap voltage through the race. Without these the skew
 * channel's charge flowed back into SL and the skew acted at 0.28 of its held current.
-XCSL SL VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ about 50 fF, over the cell on metal3
-XCSR SR VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ about 50 fF, over the cell on metal3
-
-* ESTIMATED WIRE LOADS
-* These stand in for the cell's own wiring until it is drawn and extracted.
-CWVL VL VSS 1f
-CWVR VR VSS 1f
-CWSL SL VSS 0.5f
-CWSR SR VSS 0.5f
+* The metal3 plate is the branch node and the top plate goes to the ground plane on metal4,
+* so no metal3 island is needed beside each capacitor.
+XCSL VSS SL sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ about 50 fF, over the VL half
+XCSR VSS SR sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ about 50 fF, over the VR half
 
 .ends
