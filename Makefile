@@ -4,10 +4,14 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIG := signoff/dhomark.toml
 CELL_CONFIG := signoff/dhomark_cell.toml
 
-.PHONY: all levels layout test signoff id check clean
+.PHONY: all deps levels layout plots test signoff id check clean
 all: cosim levels layout
 
 include mk/sequencer.mk
+
+# The benches and tests import these, so the two user commands install them first.
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 levels:
 	$(PYTHON) levels/make_levels.py
@@ -21,17 +25,21 @@ build/gds/dh_bitcell.gds: layout/dh_bitcell.py
 build/gds/dh_array.gds: layout/dh_array.py layout/dh_bitcell.py
 	$(KLAYOUT_PYTHON) layout/dh_array.py $@
 
-test:
+# The layout plots in doc/ are generated and committed; remake them after a layout change.
+plots: build/gds/dh_bitcell.gds
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/gds/dh_bitcell.gds doc/dh_bitcell_layout.png
+
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	signoff run $(CONFIG); first=$$?; signoff run $(CELL_CONFIG); second=$$?; exit $$((first || second))
 
 # One ID read of the macro at typical, with its figures.
-id: all
+id: deps all
 	signoff sim $(CONFIG) macro --corner tt
 
-check: all test
+check: deps all test
 	signoff run $(CONFIG); first=$$?; signoff run $(CELL_CONFIG); second=$$?; \
 	echo "PENDING (signoff/pending):"; cat signoff/pending; exit $$((first || second))
 

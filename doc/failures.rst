@@ -81,3 +81,66 @@ mismatched calibration cells read the same bit at both ends of its bracket, the 
 minus 25 uA. At a held difference of about 120 uA the trip current lies up to a third away from it (unit
 slopes of 1.14 to 1.32 in that run), so the fault gave a crash instead of a failing figure. The bracket is
 now 25 uA plus half the held difference either side.
+
+Overlap that followed the transistors
+-------------------------------------
+
+The first driver reached a t_ov of 0.56 ns at ss, 1.62 V, 0 C on a loaded row (bench of one driver, eight
+schematic cells and the estimated line, outside CI), against the budget of 0.3 to 0.5 ns. About half of t_ov
+was the delay of the inverter that detected the RC ramp, 220 ps at tt, 360 ps at ss and 139 ps at ff, and
+that delay follows the transistor corner and the supply. Its resistor, res_xhigh_po, also kept one value at
+0, 27 and 70 C in ngspice. A capacitor on the TRIGN path balanced ss against ff but left sf at 0.498 ns and
+fs at 0.290 ns, so it was dropped. The TRIGN path now has its own RC section that reaches the same kind of
+detector with about the slope of the TRIGP ramp, so the slow-input delays cancel, and both use res_high_po,
+whose temperature coefficients ngspice applies. The same bench gives 0.329 to 0.467 ns over the five corners,
+the supply and temperature crossings and the four corners with the passives against the transistors.
+
+Longer output PMOS slower than planned
+--------------------------------------
+
+Moving the drivers' standing-off PMOS from L = 0.15 to 0.18 and widening them by 15%, as planned, left the
+edges 5 to 10% slower at ss (word-line rise 121 to 133 ps, skew-line rise 426 to 459 ps, Q rise 293 to
+322 ps). The loss of drive from the longer channel is larger at low supply. The devices are now 22 to 31%
+wider, which matches the old edges within about 5% at tt, ss and ff.
+
+No room for a metal3 island beside each capacitor
+-------------------------------------------------
+
+The first floorplan kept the capacitors' metal3 plate on VSS and took SL from the top plate through metal4.
+That needs a metal3 island for the via down to SL at least 1.34 um from every capacitor (Magic's capm.11),
+and two 5 um capacitors left no such place in a cell of 100 um2. The metal3 plate is now the branch node, so
+SL reaches it through a via2 beside its own capacitor, and every top plate goes to a metal4 ground plane.
+Only the ground plane needs an island, one for each pair of cells on their shared edge.
+
+Cross-coupling wires with different neighbours
+----------------------------------------------
+
+On the first extraction the cell's layout offset was 0.119 of sigma at tt, 0.182 at ff and 0.105 at sf
+(cell_offset, sample 1, outside CI). The two wires that cross the axis ran on neighbouring tracks at x =
+0.9 and 1.45 um, and the skew-line jumpers at 1.9 um ran beside the VR wire in both halves: SKR coupled
+677 aF to VR and SKL 384 aF to VL. The sum over every net that holds still during the race gave VL 345 aF
+less than VR, which at 0.64 uA per 100 aF matches the 2.17 uA trip measured at tt. The bench's ground
+figure counted VSS alone and showed +230 aF, the wrong sign. The two wires now run side by side between
+two VDD straps, away from every other line, and the ground figure counts every net but TRIGP and the other
+latch node. The extraction now gives -3.1 aF of ground and -0.2 aF of TRIGP imbalance.
+
+Layout fault too small at ss
+----------------------------
+
+A single TRIGP strap over the VL half's precharge drains added 75 aF of coupling to VL and gave 0.072 to
+0.080 of sigma at ss (cell_offset, two samples, outside CI), inside the limit. The planted fault now draws a
+second strap over the latch drains, 148 aF in all, which gives 0.151 to 0.168 at ss.
+
+Supply monitor lost in a libngspice deck
+----------------------------------------
+
+The monitor lines were one string with an embedded newline, and libngspice dropped the second line of it,
+so the supply monitor was missing from every deck that the benches load through a session. The monitor is
+now a list of lines.
+
+Nominal trip current that depended on the sample
+------------------------------------------------
+
+With its first bracket set as a fraction of the sample's sigma, cell_offset found the nominal trip at 4.77 nA
+in one sample and 4.79 nA in the other, although the nominal cell is the same in both. The search now starts
+from a fixed bracket and stops at a fixed 2 nA, so both samples give the same nominal trip.

@@ -19,11 +19,14 @@ def array():
     ports = (["VDD", "VSS"] + [f"TRIGN{r}" for r in range(ROWS)] + [f"TRIGP{r}" for r in range(ROWS)]
              + ["SKL", "SKR"] + [f"WL{r}" for r in range(ROWS)]
              + [f"BL{c}" for c in range(COLUMNS)] + [f"BLB{c}" for c in range(COLUMNS)])
-    lines = [NOTICE, "* dh_array", "", ".subckt dh_array " + " ".join(ports), "", "* CORE"]
+    lines = [NOTICE, "* dh_core and dh_array", "", ".subckt dh_core " + " ".join(ports)]
     for r in range(ROWS):
         for c in range(COLUMNS):
             lines.append(f"XR{r}C{c} BL{c} BLB{c} WL{r} TRIGN{r} TRIGP{r} SKL SKR SL_R{r}C{c} SR_R{r}C{c} VDD VSS dh_bitcell")
-    lines += ["", "* DUMMY RING", "* Dummies hold TRIGN, TRIGP and WL low and their bitlines at VDD, so they draw no current."]
+    lines += [".ends", "", ".subckt dh_array " + " ".join(ports), "XCORE " + " ".join(ports) + " dh_core", "",
+              "* DUMMY RING",
+              "* Dummies hold TRIGN, TRIGP and WL low and their bitlines at VDD, so they draw no current.",
+              "* dh_macro simulates dh_core alone, because a dummy has every port on a rail."]
     for r in range(-1, ROWS + 1):
         for c in range(-1, COLUMNS + 1):
             if r in (-1, ROWS) or c in (-1, COLUMNS):
@@ -46,7 +49,7 @@ def macro():
     array_ports = (["VDD", "VSS"] + [far(f"TRIGN{r}") for r in range(ROWS)] + [far(f"TRIGP{r}") for r in range(ROWS)]
                    + [far("SKL"), far("SKR")] + [far(f"WL{r}") for r in range(ROWS)]
                    + [f"BL{c}" for c in range(COLUMNS)] + [f"BLB{c}" for c in range(COLUMNS)])
-    lines += ["", "* ARRAY", "XARRAY " + " ".join(array_ports) + " dh_array"]
+    lines += ["", "* ARRAY", "XARRAY " + " ".join(array_ports) + " dh_core"]
 
     lines += ["", "* COLUMNS"]
     for c in range(COLUMNS):
