@@ -4,7 +4,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIG := signoff/dhomark.toml
 CELL_CONFIG := signoff/dhomark_cell.toml
 
-.PHONY: all deps levels layout plots test signoff id check clean
+.PHONY: all deps levels layout plots test signoff id check crossings clean
 all: cosim levels layout
 
 include mk/sequencer.mk
@@ -42,6 +42,12 @@ id: deps all
 check: deps all test
 	signoff run $(CONFIG); first=$$?; signoff run $(CELL_CONFIG); second=$$?; \
 	echo "PENDING (signoff/pending):"; cat signoff/pending; exit $$((first || second))
+
+# Outside CI: each block's shortest bench at the crossings of the specification's ranges. The record
+# keeps every row, failed ones too; the command's own status is ignored so that a failure is recorded.
+crossings: deps all
+	-signoff run crossings/dhomark_crossings.toml
+	$(PYTHON) crossings/record.py build/signoff/dhomark_crossings crossings/record.md
 
 clean:
 	rm -rf build

@@ -144,3 +144,24 @@ Nominal trip current that depended on the sample
 With its first bracket set as a fraction of the sample's sigma, cell_offset found the nominal trip at 4.77 nA
 in one sample and 4.79 nA in the other, although the nominal cell is the same in both. The search now starts
 from a fixed bracket and stops at a fixed 2 nA, so both samples give the same nominal trip.
+
+Macro run over its cap with the extracted cell
+----------------------------------------------
+
+With the extracted bit cell in the array and the 36 ring cells simulated beside the 64 core cells, the macro
+deck was stopped at its 20-minute cap at every corner when four runs shared the cores (``signoff sim``, tt and
+ff, two samples each, outside CI). Alone, the array with its ring took 722 s and the core cells alone 454 s.
+The ring cells have their lines tied to the rails and draw only leakage (0.08 nA a cell), so the macro now
+simulates ``dh_core``, the 64 core cells, and ``dh_array`` with its ring is kept for the array's LVS. The cap
+is now 25 minutes: four runs on eight cores then took 878 to 891 s each.
+
+Overlap over the window at a crossing
+-------------------------------------
+
+At the crossing of ff, 1.98 V, 70 C with res and cap high, t_ov reached 0.519 and 0.524 ns at the far end
+of a row (macro, two samples, ``make crossings``), over the plan's 0.5 ns; at ss, 1.62 V, 0 C with res and cap
+low it came down to 0.305 ns, 5 ps inside the window. Both sections of the driver's delay are res_high_po
+with MOS capacitors, so t_ov scales with the passives, and the specification's corners pair slow passives
+with slow transistors, so they never show the passives' spread alone. The rows of one run also spread by
+70 to 90 ps. The cost of the miss is overlap energy at a corner where energy is not specified; every
+function and margin row holds there. It is on the pending list, not mended yet.
