@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
-requirements and the plan. They worked concrete cases through it and reported the faults below, each with
-its failing case. A second reading of the plan added case R1. The table gives the fix and the run or test
-that covers it, or the part that will bring it.
+requirements and the plan. They worked concrete cases through it and reported the faults D1 to D13, each
+with its failing case. A second reading of the plan added case R1. The review of the first cut (schematic
+transistors at the five corners) found R2 to R7, and the review of the layout stage's plan found L1 to L5.
+The table gives the fix and the run or test that covers it, or the part that will bring it.
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +56,11 @@ that covers it, or the part that will bring it.
    * - D6
      - A schematic-only fault stops working once the cell is drawn.
      - blocks faults
-     - The branch-width fault will patch the layout script and the schematic together.
-     - Not built yet: comes with the layout.
+     - The branch-width fault patches the schematic and the layout script together: the left branch's
+       first device becomes 0.84 um wide, drawn as a second 0.42 um finger beside it, which LVS merges
+       with the first as parallel devices.
+     - The fault ``tests/faults/branch_width.patch`` in the cell's configuration, aimed at
+       ``spec:cell_offset`` on the extracted cell (it rebuilds the GDS).
    * - D7
      - A command bench gets none of signoff's log checks, so a run that stopped early can pass.
      - a row can pass on a broken run
@@ -86,8 +90,10 @@ that covers it, or the part that will bring it.
    * - D12
      - Leaving out the balancing strap may not move the extracted offset past the limit.
      - blocks faults
-     - A layout slip whose extracted imbalance exceeds 0.15 sigma.
-     - Not built yet: comes with the layout.
+     - A layout slip whose extracted imbalance exceeds 0.15 sigma: two TRIGP straps drawn over the VL
+       half's precharge and latch drains, 148 aF more TRIGP coupling on VL than on VR (see L3).
+     - The fault ``tests/faults/trigp_strap.patch`` in the cell's configuration, aimed at
+       ``spec:cell_offset``; it rebuilds the GDS, so the extraction carries it.
    * - D13
      - 64 cells in the overlap at once draw about 128 mA.
      - costs margin
