@@ -6,6 +6,8 @@ requirements and the plan. They worked concrete cases through it and reported th
 with its failing case. A second reading of the plan added case R1. The review of the first cut (schematic
 transistors at the five corners) found R2 to R7, and the review of the layout stage's plan found L1 to L5.
 The table gives the fix and the run or test that covers it, or the part that will bring it.
+Figures in rows R2 to L5 come from ``.ci/run`` in a clean clone on commit 53e955b (both configurations, five
+corners, two samples, extracted bit cell) unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -106,3 +108,79 @@ The table gives the fix and the run or test that covers it, or the part that wil
      - ``flip_fraction`` counts every cell that differs from 1.8 V, 27 C at one or more of the four
        corners; the worst single corner is printed beside it for information.
      - ``tests/test_counts.py`` (two cells flipping at different corners count as two).
+   * - R2
+     - Before the first START the macro drew 29.9 uA at ff, 1.98 V, 70 C (0.14 uA at tt), most of its 62 pJ
+       per bit there. The trigger drivers' wide output PMOS at L = 0.15 stood off the supply.
+     - costs margin
+     - Every PMOS that stands off the supply in idle is at L = 0.18, widened 22 to 31% for the same edges.
+     - ``macro`` prints ``idle_current_ua`` and the energy at every corner: 0.135 uA at ff in the run of
+       the README's results table, against the plan's 1 uA.
+   * - R3
+     - t_ov came from res_xhigh_po, whose temperature coefficient ngspice drops, so t_ov at 0 C and 70 C was
+       simulated without it.
+     - costs margin
+     - Both TRIGN and TRIGP paths take their delay from matched res_high_po sections, whose coefficients
+       ngspice applies, into alike detectors, so the inverters' delays cancel.
+     - ``macro`` prints ``t_ov_min_ns`` and ``t_ov_max_ns`` at the far end of every row: 0.316 to 0.524 ns over the five
+       corners. It leaves the plan's window of 0.3 to 0.5 ns at ss (0.513 ns) and sf (0.524 ns) on the
+       five corners, and at the crossing ff, 1.98 V, 70 C with the passives high (0.524 ns). Both are on the
+       pending list.
+   * - R4
+     - The read margins of the plan were not printed, and the amplifier's kickback drops both bitlines.
+     - costs margin
+     - The macro bench measures them at the far end of every bitline over every read.
+     - ``macro`` prints ``bitline_split_min_v`` (at least 1.649 V), ``low_node_rise_max_v`` (at most 0.144 V) and
+       ``q_high_min_v`` at every corner.
+   * - R5
+     - ``make id`` on a fresh machine needed numpy and spicelib, which only the CI script installed.
+     - blocks a new user
+     - Both user commands depend on ``make deps``, which installs the pinned ``requirements.txt``.
+     - A fresh clone with an empty HOME and a virtual environment without numpy or spicelib: ``make test``
+       installed them and passed.
+   * - R6
+     - README tables did not name the run that made them.
+     - docs
+     - Every table names the commit, the command, the corners and the samples.
+     - README.
+   * - R7
+     - Skew trip shift 0.64 to 0.76 of the held skew current and branch share 0.83 to 0.93 on the schematic
+       cell, against the plan's 20% and 0.9.
+     - costs margin on model agreement
+     - Both re-measured on the extracted cell. The model takes the skew as the measured trip shift.
+     - ``offset`` prints ``skew_ratio`` (0.576 to 0.646 on the extracted cell) and ``population`` ``agreement``
+       (0.88 to 0.95). Both stay on the pending list.
+   * - L1
+     - Tiling by abutment put ring cells on the core's lines while the schematic tied every dummy to the
+       rails.
+     - blocks sign-off
+     - Each ring cell is a core cell whose lines are cut at the ring edge and tied locally: gates to VSS,
+       bitlines to VDD.
+     - LVS of ``dh_array`` against ``levels/dh_array.spice`` in the cell's configuration.
+   * - L2
+     - The balance budget aimed at ground capacitance, while TRIGP coupling moves the trip about ten times
+       more per aF.
+     - blocks layout offset
+     - Mirrored cell; the two cross-coupling wires run side by side between two VDD straps, away from every
+       other line.
+     - ``cell_offset`` prints ``trigp_coupling_diff_af`` (-0.2 aF) and ``ground_cap_diff_af`` (-3.1 aF)
+       from the extracted netlist, against budgets of 15 and 60 aF.
+   * - L3
+     - A ground-capacitance slip sized for 0.15 sigma at tt gives only 0.09 at ss.
+     - blocks faults
+     - The layout fault is a TRIGP-coupling slip of 148 aF on VL (two straps over the VL half).
+     - The fault fails ``cell_offset`` at every corner (0.151 to 0.291 of sigma in the CI run).
+   * - L4
+     - CI time: a cell_offset bench built like offset, the array's checks and a finely fingered cell would
+       take 50 to 80 minutes on 8 cores.
+     - costs time
+     - ``cell_offset`` runs one DC run of 200 held cells and one trip search in one process; both cell
+       faults aim at it. Wide devices are drawn in as few fingers as the cell height allows (25 devices
+       after extraction).
+     - Run times in the README.
+   * - L5
+     - After extraction the macro would count the line metal inside the array twice.
+     - costs margin
+     - dh_macro keeps only the wire outside the array, at the drawn pitch (``dhomark/wiring.py``): 3.68 fF
+       and 129.6 ohm on a row line, 3.46 fF and 83.7 ohm on a bitline, 24.4 fF and 173.6 ohm on a skew
+       line. The cell budget is 100 um2.
+     - ``macro`` figures on the extracted cell; the cell is 7.3 x 13.4 um (97.8 um2 pitch).

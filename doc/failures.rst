@@ -165,3 +165,12 @@ with MOS capacitors, so t_ov scales with the passives, and the specification's c
 with slow transistors, so they never show the passives' spread alone. The rows of one run also spread by
 70 to 90 ps. The cost of the miss is overlap energy at a corner where energy is not specified; every
 function and margin row holds there. It is on the pending list, not mended yet.
+
+Overlap over the window at ss and sf
+------------------------------------
+
+With the extracted cell in the array, t_ov at the far end of a row reached 0.513 ns at ss and 0.524 ns at
+sf (``.ci/run`` on commit 53e955b, two samples), over the plan's 0.5 ns, while fs gave 0.316 ns. Both corners
+are at 1.62 V with res and cap high, so the slow detectors and the slow passives add. The spread over the
+five corners, 0.21 ns, is about the width of the window, so shifting the delay alone cannot bring both ends
+inside. Every function and margin row holds at both corners. It is on the pending list.

@@ -32,42 +32,85 @@ smaller than the skew, and the production tester masks those. The macro runs fro
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/dhomark.toml` on the schematic (estimated
-wire loads, no layout yet), two mismatch samples per corner. The corners are tt 1.8 V 27 C, ss 1.62 V 0 C,
-ff 1.98 V 70 C, sf 1.62 V 70 C and fs 1.98 V 0 C. A population run holds 200 cells, so a mean of two is
-taken over 400.
+The figures below come from `.ci/run` in a clean clone with an empty HOME on commit 53e955b, which runs
+`signoff run` whole on both configurations (`signoff/dhomark.toml` and `signoff/dhomark_cell.toml`). The
+corners are tt 1.8 V 27 C, ss 1.62 V 0 C, ff 1.98 V 70 C, sf 1.62 V 70 C and fs 1.98 V 0 C, with the
+passives following the process, and every row runs two fixed-seed mismatch samples. A population run
+holds 200 cells, so a mean of two is taken over 400. In every bench the bit cell is the extracted layout
+(Magic, capacitance only) and the periphery is schematic with its estimated wire outside the array, so
+signoff labels these rows "schematic"; the cell's own configuration simulates the extracted cell alone.
 
-| Row | Limit | tt | ss | ff | sf | fs | Bench |
-|---|---|---|---|---|---|---|---|
-| Fraction of ones (mean of 2) | 0.42 to 0.58 | 0.475 | 0.478 | 0.478 | 0.478 | 0.483 | population |
-| Stability: share that flips at any V/T corner (mean of 2) | at most 0.10 | 0.028 | 0.040 | 0.030 | 0.053 | 0.033 | population |
-| Layout offset: trip current over sigma (worse of 2) | at most 0.10 | 0.0006 | 0.0006 | 0.0005 | 0.0008 | 0.0004 | offset |
-| Flips, mean of 2 samples of 200 | | 5.5 | 8 | 6 | 10.5 | 6.5 | population |
-| Flips missed by the test mode | | 0 | 0 | 0 | 0 | 0 | population |
-| Test-mode coverage, pooled | at least 0.90 | 1.00 over all corners | | | | | goal |
-| Bits shifted out equal to the cells | 64 | 64 | 64 | 64 | 64 | 64 | macro |
-| Test-mode mask of row 0 equal to the XOR of its reads | 8 | 8 | 8 | 8 | 8 | 8 | macro |
-| Energy per bit, generation and readout | at most 10 pJ at tt | 1.55 | 1.00 | 62.3 | 1.58 | 1.85 | macro |
-| Flagged fraction (stretch, mean of 2) | at most 0.25 | 0.170 | 0.178 | 0.158 | 0.175 | 0.130 | population |
-| Peak supply current, mA | | 9.5 | 6.4 | 12.6 | 7.0 | 12.2 | macro |
-| Uniqueness over 1000 model chips (stretch) | 0.48 to 0.52 | not measured: the model is not built | | | | | |
-| Model's flagged fraction less the transistors' | within 0.06 | not measured: the model is not built | | | | | |
+| Row | Limit | tt | ss | ff | sf | fs | Netlist | Bench |
+|---|---|---|---|---|---|---|---|---|
+| Fraction of ones (mean of 2) | 0.42 to 0.58 | 0.5025 | 0.4925 | 0.500 | 0.5075 | 0.4875 | extracted cell | population |
+| Stability: share that flips at any V/T corner (mean of 2) | at most 0.10 | 0.030 | 0.0075 | 0.035 | 0.065 | 0.015 | extracted cell | population |
+| Layout offset, cell with its drivers (worse of 2) | at most 0.10 | 0.0014 | 0.0016 | 0.0013 | 0.0019 | 0.0011 | extracted cell | offset |
+| Layout offset, extracted cell alone (worse of 2) | at most 0.10 | 0.0012 | 0.0007 | 0.0018 | 0.0011 | 0.0012 | extracted cell | cell_offset |
+| Flips, mean of 2 samples of 200 | | 6 | 1.5 | 7 | 13 | 3 | extracted cell | population |
+| Flips missed by the test mode, mean of 2 | | 0 | 0 | 0 | 0.5 | 0 | extracted cell | population |
+| Test-mode coverage, pooled over the five corners | at least 0.90 | 0.984 (61 flips, 1 missed) | | | | | extracted cell | goal |
+| Bits shifted out equal to the cells | 64 | 64 | 64 | 64 | 64 | 64 | extracted cell | macro |
+| Test-mode mask of row 0 equal to the XOR of its reads | 8 | 8 | 8 | 8 | 8 | 8 | extracted cell | macro |
+| Energy per bit, generation and readout, pJ | at most 10 at tt | 1.44 | 1.06 | 3.00 | 1.16 | 1.75 | extracted cell | macro |
+| Flagged fraction (stretch, mean of 2) | at most 0.25 | 0.118 | 0.133 | 0.123 | 0.150 | 0.138 | extracted cell | population |
 
-The energy at ff is mostly static current, about 29 uA averaged over the 69 us of the read (worked back
-from the energy figure); its split among the blocks has not been measured. The specification states energy
-at typical only. Figures of the block benches
-that the plan asks for but signoff does not judge:
+The specification states energy at typical only; the other corners are given for information. The plan's
+budgets for the periphery, from the same macro runs (range over the two samples; none is a row of the
+specification):
+
+| Figure | Budget | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| Idle current before the first START, uA | at most 1 at ff | 0.0034 | 0.0026 | 0.135 | 0.011 | 0.0039 |
+| t_ov at the far end of every row, ns | 0.3 to 0.5 | 0.369 to 0.436 | 0.413 to 0.513 | 0.327 to 0.393 | 0.427 to 0.524 | 0.316 to 0.363 |
+| TRIGP falls after TRIGN, least lead, ns | at least 0 | 0.254 | 0.246 | 0.258 | 0.314 | 0.206 |
+| Smallest bitline split at SAE, V | at least 0.2 | 1.841 | 1.659 | 1.959 | 1.649 | 2.026 |
+| Largest rise of a low latch node in a read, V | at most 0.3 | 0.116 | 0.096 | 0.144 | 0.107 | 0.127 |
+| Lowest high level on Q, V | | 1.800 | 1.620 | 1.980 | 1.620 | 1.980 |
+| Peak supply current, mA | at most 20 | 10.5 | 7.0 | 13.6 | 7.8 | 13.3 |
+
+t_ov leaves its window at ss and sf, and at one crossing; it is on the pending list. The idle current at
+ff was 29.9 uA before the drivers' standing-off PMOS were lengthened (first cut, commit 0265227).
+
+Figures of the block benches that the plan asks for but signoff does not judge (same run):
 
 | Figure | tt | ss | ff | sf | fs | Plan |
 |---|---|---|---|---|---|---|
-| Mismatch sigma of the branch difference, uA (offset, 200 held cells) | 18.8 to 19.0 | 16.5 to 16.7 | 20.0 to 20.3 | 13.9 to 14.1 | 23.6 to 23.9 | |
-| Skew trip shift over held skew current | 0.69 | 0.76 | 0.64 | 0.66 | 0.69 | within 20% of 1 |
-| Unit slope of trip current against held difference | 0.92 to 1.03 | 0.94 to 1.03 | 0.91 to 1.03 | 0.92 to 1.07 | 0.94 to 1.02 | 0.9 to 1.1 |
-| Agreement of bit and held branch sign | 0.87 to 0.91 | 0.89 to 0.92 | 0.85 to 0.89 | 0.83 to 0.88 | 0.90 to 0.93 | at least 0.9 |
+| Mismatch sigma of the branch difference, uA (offset, 200 held cells) | 17.6 to 19.7 | 15.5 to 17.3 | 18.8 to 21.0 | 13.1 to 14.6 | 22.2 to 24.7 | |
+| Skew trip shift over held skew current | 0.602 | 0.576 | 0.615 | 0.640 | 0.646 | within 20% of 1 |
+| Unit slope of trip current against held difference | 0.94 to 1.01 | 0.96 to 1.06 | 0.94 to 1.01 | 0.95 to 1.05 | 0.95 to 1.00 | 0.9 to 1.1 |
+| Agreement of bit and held branch sign | 0.91 to 0.935 | 0.925 to 0.95 | 0.89 to 0.925 | 0.88 to 0.91 | 0.92 to 0.95 | at least 0.9 at tt, ss, ff |
+| Extracted TRIGP coupling, VL less VR, aF (cell_offset) | -0.2 | -0.2 | -0.2 | -0.2 | -0.2 | within 15 |
+| Extracted capacitance to the quiet nets, VL less VR, aF (cell_offset) | -3.1 | -3.1 | -3.1 | -3.1 | -3.1 | within 60 |
 
-Run times of one run in that whole run, with eight runs sharing eight cores: macro 9 to 10.5 minutes (cap
-20), population 2 to 3 minutes (cap 15), offset 2 to 5 minutes (cap 10). The spec group took 23 minutes.
-`.ci/run` in a clean clone took 35 minutes on eight cores, with the two planted faults.
+The skew ratio and the branch share stay on the pending list.
+
+### Layout
+
+The bit cell is drawn by `layout/dh_bitcell.py` and tiled 8 by 8 inside a ring of dummy cells by
+`layout/dh_array.py` (both klayout.db scripts, run by `make layout` into `build/gds/`). The cell is
+mirrored about its vertical axis, with the two cross-coupling wires side by side between two VDD straps.
+Its pitch is 7.3 x 13.4 um (97.8 um2, against the plan's 100 um2); signoff reports 106.13 um2 for the
+cell's drawn extent, which counts the half rails and the ground-plane island that reach past the pitch.
+The array with its ring is 73 x 134 um, 9838 um2 (0.0098 mm2, budget 0.012 mm2). In the same run both
+have zero DRC errors and match their schematics in LVS (`dh_array` against `levels/dh_array.spice`).
+The plot `doc/dh_bitcell_layout.png` is drawn from the GDS by `make plots`.
+
+The two planted cell faults fail `cell_offset` at every corner in that run: the branch-width fault gives
+3.54 to 5.74 of sigma, and the TRIGP strap slip (148 aF more coupling on VL) 0.151 to 0.291.
+
+### Crossings
+
+`make crossings` runs each block's shortest bench at the crossings that the specification's ranges allow
+(ss 1.62 V 0 C; ff 1.62 V 70 C; ss with res and cap low; ff 1.98 V 70 C with res and cap high) through
+`crossings/dhomark_crossings.toml`, outside CI, and writes `crossings/record.md` with its commit. Every
+row holds there except t_ov at ff with the passives high (0.524 ns).
+
+### Run times
+
+In that run, with other jobs on the machine: macro 8.4 to 17.2 minutes a run (cap 25), population 3.4
+to 4.9 (cap 15), offset 0.8 to 1.1 (cap 10), cell_offset 16 to 33 s (cap 2). The spec group of
+`dhomark` took 31 minutes, its fault 9.4 minutes, and the cell's configuration 2.5 minutes; the whole
+`.ci/run` took 42.4 minutes on eight cores.
 
 ## Use
 
@@ -75,30 +118,37 @@ Two commands, from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make id` | builds the sequencer for co-simulation and simulates the whole macro at typical (tt, 1.8 V, 27 C), printing the 64-bit ID (`id_low`, `id_high`) and the macro's figures |
-| `make check` | builds everything, runs the unit tests and the whole sign-off, and prints the pending list |
+| `make id` | installs the pinned Python packages, builds the sequencer for co-simulation and the layout, and simulates the whole macro at typical (tt, 1.8 V, 27 C), printing the 64-bit ID (`id_low`, `id_high`) and the macro's figures |
+| `make check` | installs the pinned Python packages, builds everything, runs the unit tests and `signoff run` whole on both configurations, and prints the pending list |
 
-`make id` runs two mismatch samples, so its summary line gives each figure as the range over the two; the
-exact `id_low` and `id_high` of each sample are in `build/signoff/dhomark.sim.macro/spec/macro/tt_sample_N/post.log`.
-`make check` is the test command that CI runs through `.ci/run`.
+Both depend on `make deps`, which installs `requirements.txt` into the Python on the PATH. They were run in
+a fresh clone with an empty HOME from a virtual environment that had neither numpy nor spicelib:
+`make test` installed them and passed. `make id` runs two mismatch samples, so its summary line gives each
+figure as the range over the two; the exact `id_low` and `id_high` of each sample are in
+`build/signoff/dhomark.sim.macro/spec/macro/tt_sample_N/post.log`. `make check` is the test command that
+CI runs through `.ci/run`. Other targets: `make layout` (GDS into `build/gds/`), `make plots` (the layout
+plot) and `make crossings` (outside CI, about 11 minutes on eight cores).
 
 ## Tools
 
 The project needs `signoff`, the sign-off command of this machine. It judges every figure against the
-specification's limits in `signoff/dhomark.limits.toml`; only a last line of SIGNOFF PASS is signed off, and
-SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. It also needs ngspice 45,
-Icarus Verilog 13, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3.11 with numpy, spicelib and
-pytest.
+specification's limits in `signoff/dhomark.limits.toml` and `signoff/dhomark_cell.limits.toml`; only a
+last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`. It also needs ngspice 45, Icarus Verilog 13, Magic and Netgen (through signoff's DRC,
+LVS and extraction), KLayout with its Python module (`$PYTHON_EXE`, for the layout scripts), the sky130A
+PDK under `$PDK_ROOT`, GNU make and Python 3.11 with the packages of `requirements.txt`.
 
 ## Files
 
 | Path | Holds |
 |---|---|
 | `cells/` | one leaf block a file, hand-written SPICE with the reason for each size |
-| `levels/` | dh_array and dh_macro with estimated line loads, generated by `make_levels.py` |
+| `levels/` | dh_array and dh_macro with the wire outside the array, generated by `make_levels.py` |
+| `layout/` | the klayout.db scripts that draw the bit cell and tile the array, and the layout plot |
 | `rtl/` | the sequencer |
-| `benches/` | the macro deck, the offset and population benches, the co-simulation harness |
-| `dhomark/` | rawfile reading, log checks, trip search and the population counts |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `benches/` | the macro deck, the offset, population and cell_offset benches, the co-simulation harness |
+| `dhomark/` | rawfile reading, log checks, trip search, population counts, capacitance and wire figures |
+| `signoff/` | both configurations, the locked limits and the pending list |
+| `crossings/` | the crossings configuration, its record and the script that writes it |
 | `tests/` | unit tests, `cases/` (inputs written here) and `faults/` (planted bugs) |
-| `doc/` | design review and design failures |
+| `doc/` | design review, design failures and the layout plot |
