@@ -28,12 +28,15 @@ simulate droop.cir droop.raw droop.log
 simulate rc_twice.cir twice.raw twice.log
 simulate chatter.cir early.raw early.log
 simulate rc_ac.cir ac.raw ac.log
+simulate rc_noise.cir noise.raw noise.log
 
 # DAMAGED RAWFILES
 size=$(stat -c %s good.raw)
 head -c $((size - 1000)) good.raw > truncated.raw
 LC_ALL=C sed '1,12s/^No\. Points:/No. Pints:/' good.raw > garbled.raw
 cmp -s good.raw garbled.raw && { echo "make_cases: garbled.raw is not garbled" >&2; exit 1; }
+size=$(stat -c %s noise.raw)
+head -c $((size - 200)) noise.raw > noise_truncated.raw
 : > empty.raw
 
 # LOGS
@@ -46,6 +49,6 @@ simulate device.cir none.raw device.log
 simulate command.cir none.raw command.log
 simulate dropped.cir none.raw dropped.log
 
-cp good.raw hot.raw droop.raw twice.raw early.raw ac.raw ac.log truncated.raw garbled.raw empty.raw \
+cp good.raw hot.raw droop.raw twice.raw early.raw ac.raw ac.log noise.raw noise_truncated.raw truncated.raw garbled.raw empty.raw \
    good.log early.log optran.log measure.log rawmeasure.log singular.log vector.log \
    device.log command.log dropped.log "$OLDPWD/"

@@ -1,0 +1,140 @@
+import re
+from pathlib import Path
+
+import numpy as np
+
+from .bench import BIAS_CELL, MONITOR, nominal_header, run_batch
+from .rawfile import RawfileError, read_plot
+
+SWEEP = (20, 1.0, 1e11)    # points a decade, first and last frequency
+BAND_LOW = 1.0             # Hz
+POLY_RESISTOR = re.compile(r"\bsky130_fd_pr__res_\w*(poly|_po)\w*", re.IGNORECASE)
+
+
+class NoiseError(Exception):
+    pass
+
+
+def deck(header, netlist, supply, temp, prefix):
+    """Nominal cell in the generation state, noise referred to a current fed into SL.
+
+    TRIGN is high and TRIGP low, so the precharge holds both latch nodes and the
+    branch nodes sit free at V_S. The output is the voltage between SL and SR,
+    and the input a current source into SL, so inoise_spectrum is in A/sqrt(Hz)
+    in the same sense as the trip currents of the offset bench.
+    """
+    points, start, stop = SWEEP
+    return [
+        "* population noise of the nominal cell",
+        f".include {header}",
+        f".include {netlist}",
+        f".temp {temp}",
+        ".options sparse",     # KLU gives wrong .noise results
+        f"Vdd vdd 0 {supply}",
+        *MONITOR,
+        BIAS_CELL,
+        "Iinj 0 slb dc 0 ac 1",
+        ".control",
+        "op",
+        f"write {prefix}op.raw v(tmon) v(vmon) v(slb) v(srb)",
+        f"noise v(slb,srb) iinj dec {points} {start} {stop}",
+        "setplot noise1",
+        f"write {prefix}spectrum.raw inoise_spectrum onoise_spectrum",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+
+
+def simulate(conditions, supply, temp, prefix="noise_"):
+    """Input-referred noise density of the nominal cell as (frequency, A/sqrt(Hz))."""
+    header = nominal_header(conditions.header, conditions.folder)
+    run_batch(deck(header, conditions.netlist, supply, temp, prefix), conditions.folder, f"{prefix}deck")
+    read_plot(Path(conditions.folder) / f"{prefix}op.raw", temperature=temp, supply=supply)
+    return read_spectrum(Path(conditions.folder) / f"{prefix}spectrum.raw")
+
+
+def read_spectrum(path):
+    """Frequency and input-referred density of a .noise rawfile; anything odd raises."""
+    plot = read_plot(path, temperature=None, supply=None)
+    if not plot.name.lower().startswith("noise spectral density"):
+        raise RawfileError(f"{path}: plot '{plot.name}' is not a noise spectrum")
+    for name in ("frequency", "inoise_spectrum"):
+        if name not in plot:
+            raise RawfileError(f"{path}: no vector {name}")
+        if np.iscomplexobj(plot[name]):
+            raise RawfileError(f"{path}: {name} is complex")
+    frequency = plot["frequency"]
+    density = plot["inoise_spectrum"]
+    if frequency.size < 2 or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise RawfileError(f"{path}: frequencies are not positive and rising")
+    if np.any(density < 0):
+        raise RawfileError(f"{path}: negative noise density")
+    return frequency, density
+
+
+def integrate(frequency, density, low, high):
+    """RMS over [low, high] of a density given per sqrt(Hz) on rising frequencies.
+
+    The power density is interpolated log-log and integrated by trapezoids in
+    log frequency, which is exact for a pure power law between points.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.shape != density.shape or frequency.ndim != 1 or frequency.size < 2:
+        raise NoiseError("frequency and density must be 1-D arrays of the same length")
+    if not 0 < low < high:
+        raise NoiseError(f"bad band [{low}, {high}]")
+    if low < frequency[0] * (1 - 1e-9) or high > frequency[-1] * (1 + 1e-9):
+        raise NoiseError(f"band [{low:.3g}, {high:.3g}] Hz leaves the sweep "
+                         f"[{frequency[0]:.3g}, {frequency[-1]:.3g}] Hz")
+    if np.any(density <= 0):
+        raise NoiseError("noise density must be positive")
+
+    inside = (frequency > low) & (frequency < high)
+    band = np.concatenate([[low], frequency[inside], [high]])
+    power = np.exp(np.interp(np.log(band), np.log(frequency), np.log(density ** 2)))
+
+    # Between points the power follows f^a, so each piece integrates exactly.
+    f0, f1, p0, p1 = band[:-1], band[1:], power[:-1], power[1:]
+    slope = np.log(p1 / p0) / np.log(f1 / f0)
+    flat = np.abs(slope + 1) < 1e-9
+    exponent = np.where(flat, 1.0, slope + 1)
+    pieces = np.where(flat, p0 * f0 * np.log(f1 / f0), p0 * f0 / exponent * ((f1 / f0) ** exponent - 1))
+    return float(np.sqrt(pieces.sum()))
+
+
+def crossing(time, wave, level, after=0.0, rising=True):
+    """First time after `after` that `wave` crosses `level`, interpolated."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    above = wave > level if rising else wave < level
+    candidates = np.flatnonzero(above[1:] & ~above[:-1] & (time[1:] > after)) + 1
+    if candidates.size == 0:
+        raise NoiseError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} after {after:.4g} s")
+    index = candidates[0]
+    t0, t1, w0, w1 = time[index - 1], time[index], wave[index - 1], wave[index]
+    return float(t0 + (level - w0) * (t1 - t0) / (w1 - w0))
+
+
+def decision_time(time, trigp, left, right, supply):
+    """Time from TRIGP's rise through half the supply to a latch split of half the supply."""
+    release = crossing(time, trigp, 0.5 * supply)
+    split = np.abs(np.asarray(left) - np.asarray(right))
+    return crossing(time, split, 0.5 * supply, after=release) - release
+
+
+def poly_resistors(netlist, cell):
+    """Kit poly resistors in one subcircuit of a netlist file; a missing subcircuit raises."""
+    lines = Path(netlist).read_text().splitlines()
+    start = [index for index, line in enumerate(lines)
+             if re.match(rf"\s*\.subckt\s+{re.escape(cell)}\b", line, re.IGNORECASE)]
+    if len(start) != 1:
+        raise NoiseError(f"{netlist}: expected one subcircuit {cell}, found {len(start)}")
+    count = 0
+    for line in lines[start[0] + 1:]:
+        if re.match(r"\s*\.ends\b", line, re.IGNORECASE):
+            return count
+        if POLY_RESISTOR.search(line):
+            count += 1
+    raise NoiseError(f"{netlist}: subcircuit {cell} has no .ends")
