@@ -1,13 +1,16 @@
+import os
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from dhomark import counts, wiring
-from dhomark.bench import MONITOR, Conditions, chunk_seed, held_difference, nominal_header, run_batch, seeded_header
+from dhomark import counts, model, noise, wiring
+from dhomark.bench import MONITOR, Conditions, chunk_seed, held_difference, prepare, run_batch, seeded_header
 from dhomark.rawfile import read_plot
+from dhomark.searches import nominal_searches
 
 CELLS = 200
 CHUNK = 40                 # cells in one ngspice process; 200 at once took 3.5 GB
@@ -19,33 +22,6 @@ TSTOP = 10e-9
 TRIG_WIRE = f"{wiring.row_line().capacitance_ff:.2f}f"    # outside the cells, as in the macro
 SKEW_WIRE = f"{wiring.skew_line().capacitance_ff * SKEW_FANOUT / (wiring.ROWS * wiring.COLUMNS):.2f}f"
 HOLD = "0.1"
-
-
-def bias_point(conditions):
-    """Branch-node voltage of the nominal cell in the overlap at 1.8 V, 27 C."""
-    header = nominal_header(conditions.header, conditions.folder)
-    lines = [
-        "* population bias point",
-        f".include {header}",
-        f".include {conditions.netlist}",
-        f".temp {REFERENCE[1]}",
-        f"Vdd vdd 0 {REFERENCE[0]}",
-        "X1 vdd vdd 0 vdd 0 0 0 sl sr vdd 0 dh_bitcell",
-        ".control",
-        "op",
-        "print v(sl) v(sr)",
-        ".endc",
-        ".end",
-    ]
-    log = run_batch(lines, conditions.folder, "bias")
-    values = {}
-    for line in log.read_text().splitlines():
-        parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip() in ("v(sl)", "v(sr)"):
-            values[parts[0].strip()] = float(parts[1])
-    if len(values) != 2:
-        raise SystemExit("bias point not printed")
-    return 0.5 * (values["v(sl)"] + values["v(sr)"])
 
 
 def cases(conditions):
@@ -97,6 +73,7 @@ def deck(conditions, header, prefix, branch_voltage, runs):
 
     held = " ".join(f"i(vhl{cell}) i(vhr{cell})" for cell in range(CHUNK))
     latches = " ".join(f"v(x{cell}.vl) v(x{cell}.vr)" for cell in range(CHUNK))
+    latches += " " + " ".join(f"v(trigp{row})" for row in range(CHUNK // ROW))
     lines += ["", ".control", f"option temp={REFERENCE[1]}", "op", f"write {prefix}held.raw v(tmon) v(vmon) {held}",
               "destroy all"]
     for cell in range(CHUNK):
@@ -140,17 +117,82 @@ def chunk(conditions, number, branch_voltage, runs):
     for name, supply, temp, _, _ in runs:
         plot = read_plot(conditions.folder / f"{prefix}{name}.raw", temperature=temp, supply=supply, tstop=TSTOP)
         results[name] = bits(plot, supply)
-    return held_difference(held.__getitem__, CHUNK), results
+        if name == "reference":
+            decisions = [noise.decision_time(plot["time"], plot[f"v(trigp{cell // ROW})"], plot[f"v(x{cell}.vl)"],
+                                             plot[f"v(x{cell}.vr)"], supply) for cell in range(CHUNK)]
+    return held_difference(held.__getitem__, CHUNK), results, decisions
+
+
+def noise_current(conditions, decisions):
+    """RMS noise of the nominal cell, referred to a current fed into SL (an estimate).
+
+    The latch integrates the branch difference from the precharge release until it
+    has decided, so the noise bandwidth is 1/(2 t_d) of that integration time, with
+    t_d the median over the reference run's cells. Flicker noise counts down to 1 Hz.
+    The cell holds no kit poly resistor, whose noise ngspice may leave out; a netlist
+    that does would make this estimate suspect, so it stops the run.
+    """
+    resistors = noise.poly_resistors(conditions.netlist, "dh_bitcell")
+    if resistors:
+        raise SystemExit(f"dh_bitcell holds {resistors} poly resistors; check that they make noise before using .noise")
+    decision = float(np.median(decisions))
+    frequency, density = noise.simulate(conditions, *REFERENCE)
+    return noise.integrate(frequency, density, noise.BAND_LOW, 1 / (2 * decision)), decision
+
+
+def print_model(nominal, parameters, flagged, flips, missed, flip_fraction, decision):
+    started = time.perf_counter()
+    quiet_flagged = model.flagged_fraction(parameters.quiet())
+    draw_time = time.perf_counter() - started
+    ber, masked_ber = model.bit_error_rates(parameters)
+    drift = model.fit_drift(parameters.quiet(), flip_fraction)
+
+    print(f"model_flagged_fraction = {quiet_flagged:.4f}")
+    print(f"model_error = {quiet_flagged - flagged:.4f}")
+    print(f"model_ones_fraction = {model.ones_fraction(parameters):.4f}")
+    print(f"model_offset_sigma = {parameters.offset / parameters.sigma:.4f}")
+    print(f"uniqueness = {model.uniqueness(parameters):.4f}")
+    print(f"skew_left_na = {parameters.skew_left * 1e9:.1f}")
+    print(f"skew_right_na = {parameters.skew_right * 1e9:.1f}")
+    print(f"skew_held_na = {nominal.skew_held * 1e9:.1f}")
+    print(f"skew_trip_ratio = {nominal.skew_trip / nominal.skew_held:.3f}")
+    print("# model currents count toward 1: skew left below zero, skew right above")
+    print(f"model_drift = {drift:.4f}")
+    print(f"model_coverage_shortfall = {model.coverage_shortfall(parameters.quiet(), drift):.4f}")
+    print(f"# chance that {model.RUN_CELLS} cells at this drift and skew show a coverage under "
+          f"{model.COVERAGE_FLOOR:.2f}")
+    if flips:
+        low, high = model.coverage_interval(flips, missed)
+        print(f"coverage_low = {low:.4f}")
+        print(f"coverage_high = {high:.4f}")
+        print("# Wilson 95% interval of this run's coverage")
+    else:
+        print("# no flips in this run, so no coverage interval")
+
+    # ngspice's transient devices are silent, so every noise figure is an estimate from .noise.
+    print(f"noise_na = {parameters.noise * 1e9:.2f}")
+    print("# estimate from .noise at V_S, 1.8 V, 27 C")
+    print(f"decision_ns = {decision * 1e9:.3f}")
+    print(f"model_flagged_noisy_estimate = {model.flagged_fraction(parameters, noisy=True):.4f}")
+    print(f"ber_estimate = {ber:.5f}")
+    print(f"masked_ber_estimate = {masked_ber:.5f}")
+    print(f"# model: {model.DRAWS} draws of the flagged fraction in {draw_time * 1e3:.0f} ms")
 
 
 def main():
     conditions = Conditions.from_environment()
-    branch_voltage = bias_point(conditions)
+    prepare(conditions.folder)
+    os.chdir(conditions.folder)
     runs = cases(conditions)
+
+    # The model takes every block figure at 1.8 V, 27 C of the run's process corner.
+    nominal = nominal_searches(conditions, *REFERENCE, "* population, nominal cell at 1.8 V, 27 C")
+    branch_voltage = nominal.branch_voltage
 
     parts = [chunk(conditions, number, branch_voltage, runs) for number in range(CELLS // CHUNK)]
     difference = np.concatenate([part[0] for part in parts])
     results = {name: np.concatenate([part[1][name] for part in parts]) for name, *_ in runs}
+    decisions = np.concatenate([part[2] for part in parts])
 
     own = (conditions.vdd, conditions.temp)
     own_name = next(name for name, supply, temp, left, right in runs
@@ -160,6 +202,14 @@ def main():
     flipped = counts.flips(results["reference"], corners)
     flags = counts.flagged(results["skew_left"], results["skew_right"])
     worst_name, worst = counts.worst_corner_fraction(results["reference"], corners)
+    missed = counts.missed_count(flipped, flags)
+
+    # Sigma from this run's own held cells, held at V_S as the offset bench holds its
+    # population; offset and skew from the offset bench's trip searches on the nominal cell,
+    # the skew as the trip shift.
+    noise_rms, decision = noise_current(conditions, decisions)
+    parameters = model.Parameters.from_trips(difference.std(ddof=1), nominal.trips["none"], nominal.trips["left"],
+                                             nominal.trips["right"], noise_rms)
 
     print(f"branch_voltage = {branch_voltage:.4f}")
     print(f"sigma_na = {difference.std(ddof=1) * 1e9:.1f}")
@@ -168,10 +218,11 @@ def main():
     print(f"flip_fraction = {flipped.mean():.4f}")
     print(f"worst_corner_flip_fraction = {worst:.4f}")
     print(f"flips = {int(flipped.sum())}")
-    print(f"missed = {counts.missed_count(flipped, flags)}")
+    print(f"missed = {missed}")
     print(f"flagged_fraction = {flags.mean():.4f}")
     print(f"agreement = {counts.agreement(results['reference'], difference, -1):.4f}")
     print(f"# worst single corner: {worst_name}")
+    print_model(nominal, parameters, float(flags.mean()), int(flipped.sum()), missed, float(flipped.mean()), decision)
 
 
 if __name__ == "__main__":
