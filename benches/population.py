@@ -171,7 +171,7 @@ def print_model(nominal, parameters, flagged, flips, missed, flip_fraction, deci
 
     # ngspice's transient devices are silent, so every noise figure is an estimate from .noise.
     print(f"noise_na = {parameters.noise * 1e9:.2f}")
-    print("# estimate from .noise at V_S, 1.8 V, 27 C")
+    print("# estimate from .noise at V_S, 1.8 V, 27 C; dh_bitcell holds no kit poly resistor")
     print(f"decision_ns = {decision * 1e9:.3f}")
     print(f"model_flagged_noisy_estimate = {model.flagged_fraction(parameters, noisy=True):.4f}")
     print(f"ber_estimate = {ber:.5f}")

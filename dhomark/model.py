@@ -43,8 +43,10 @@ class Parameters:
     def __post_init__(self):
         for field in fields(self):
             value = getattr(self, field.name)
-            if value is None or isinstance(value, bool):
+            if value is None:
                 raise ValueError(f"model parameter {field.name} is missing")
+            if isinstance(value, bool):
+                raise ValueError(f"model parameter {field.name} is a truth value, not a current")
             try:
                 number = float(value)
             except (TypeError, ValueError) as error:
