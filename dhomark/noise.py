@@ -7,7 +7,7 @@ from .bench import BIAS_CELL, MONITOR, nominal_header, run_batch
 from .rawfile import RawfileError, read_plot
 
 SWEEP = (20, 1.0, 1e11)    # points a decade, first and last frequency
-BAND_LOW = 1.0             # Hz
+BAND_LOW = 1.0             # Hz; slower flicker acts like drift between reads
 POLY_RESISTOR = re.compile(r"\bsky130_fd_pr__res_\w*(poly|_po)\w*", re.IGNORECASE)
 
 
@@ -21,7 +21,9 @@ def deck(header, netlist, supply, temp, prefix):
     TRIGN is high and TRIGP low, so the precharge holds both latch nodes and the
     branch nodes sit free at V_S. The output is the voltage between SL and SR,
     and the input a current source into SL, so inoise_spectrum is in A/sqrt(Hz)
-    in the same sense as the trip currents of the offset bench.
+    in the same sense as the trip currents of the offset bench. A device above SL
+    (isolation, latch, precharge) counts by its effect on the branch nodes, not on
+    the branch current alone.
     """
     points, start, stop = SWEEP
     return [

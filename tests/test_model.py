@@ -79,24 +79,26 @@ def test_missing_parameter_fails():
         Parameters(sigma=1.0, offset=0.0, skew_left=-0.1, skew_right=0.1)
 
 
-@pytest.mark.parametrize("name", ["sigma", "offset", "skew_left", "skew_right", "noise"])
-@pytest.mark.parametrize("value", [float("nan"), float("inf"), -float("inf"), None, "1e-6", True])
+VALUES = dict(sigma=1.0, offset=0.0, skew_left=-0.1, skew_right=0.1, noise=0.01)
+
+
+@pytest.mark.parametrize("name", sorted(VALUES))
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), -float("inf"), None, "high", True])
 def test_non_finite_parameter_fails(name, value):
-    values = dict(sigma=1.0, offset=0.0, skew_left=-0.1, skew_right=0.1, noise=0.01)
-    values[name] = value
-    if value == "1e-6":
-        Parameters(**values)   # a number as text is still a number
-        return
     with pytest.raises(ValueError):
-        Parameters(**values)
+        Parameters(**{**VALUES, name: value})
+
+
+def test_parameters_are_floats():
+    parameters = Parameters(**{**VALUES, "sigma": "2e-5", "offset": np.float32(1e-7)})
+    assert parameters.sigma == 2e-5
+    assert isinstance(parameters.offset, float)
 
 
 @pytest.mark.parametrize("values", [dict(sigma=0.0), dict(sigma=-1.0), dict(noise=-0.01)])
 def test_impossible_parameter_fails(values):
-    full = dict(sigma=1.0, offset=0.0, skew_left=-0.1, skew_right=0.1, noise=0.01)
-    full.update(values)
     with pytest.raises(ValueError):
-        Parameters(**full)
+        Parameters(**{**VALUES, **values})
 
 
 # NOISE
