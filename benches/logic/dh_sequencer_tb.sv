@@ -1,0 +1,385 @@
+// Self-checking testbench of dh_sequencer around the behavioural array model.
+
+`timescale 1ns / 1ps
+
+module dh_sequencer_tb;
+
+  localparam realtime PERIOD      = 1000.0;  // 1 MHz
+  localparam int      ID_CYCLES   = 69;      // accepting edge to the edge where busy falls
+  localparam int      MASK_CYCLES = 119;
+  localparam int      READ_LIMIT  = 150;     // cycles a read may take before it counts as hung
+  localparam int      TEST_LIMIT  = 3000;    // cycles of the whole test
+
+  logic       clk, rst_n, start, test;
+  logic [7:0] q, trig, wl_en;
+  logic       skl_en, skr_en, blpre_n, sae, sdo, sdo_valid, busy, done;
+
+  int failures;
+  int checks;
+
+  dh_sequencer sequencer (.*);
+  dh_array_model array (.*);
+
+  function automatic string skew_name(logic left, logic right);
+    case ({left, right})
+      2'b00:   return "none";
+      2'b10:   return "left";
+      2'b01:   return "right";
+      2'b11:   return "both";
+      default: return "unknown";
+    endcase
+  endfunction
+
+  function automatic void fail(string message);
+    failures++;
+    $display("FAIL at %0.3f us: %s", $realtime / PERIOD, message);
+  endfunction
+
+  // CLOCK AND TIME LIMIT
+  // Stimulus changes a quarter period after each rising edge, so nothing races the clock.
+  initial begin
+    clk = 1'b0;
+    forever #(PERIOD / 2) clk = ~clk;
+  end
+
+  initial begin
+    #(TEST_LIMIT * PERIOD);
+    $display("time-out: the test ran past %0d cycles", TEST_LIMIT);
+    $fatal(1, "time-out");
+  end
+
+  // REFERENCE
+  // Cycle n of a read is the clock period after edge n, edge 0 being the edge that accepts start.
+  logic  ref_active;
+  logic  ref_mode;                 // 1 for the mask read
+  logic  ref_done;
+  int    ref_cycle;
+  string ref_label;
+  string read_label;               // set by the stimulus before each start
+  logic  reset_seen;
+  int    bits_expected;
+  int    bits_matched;
+  int    generations [0:7];        // trig rises of each row in the read
+
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ref_active = 1'b0;
+      ref_done   = 1'b0;
+    end else if (ref_active) begin
+      ref_cycle++;
+      if (ref_cycle == (ref_mode ? MASK_CYCLES : ID_CYCLES)) begin
+        ref_active = 1'b0;
+        ref_done   = 1'b1;
+      end
+    end else if (start) begin
+      ref_active    = 1'b1;
+      ref_mode      = test;
+      ref_cycle     = 0;
+      ref_done      = 1'b0;
+      ref_label     = read_label;
+      bits_expected = 0;
+      bits_matched  = 0;
+      for (int r = 0; r < 8; r++)
+        generations[r] = 0;
+    end
+  end
+
+  function automatic logic mask_bit(int i);
+    return array.left_bit(i) ^ array.right_bit(i);
+  endfunction
+
+  typedef struct packed {
+    logic [7:0] trig;
+    logic [7:0] wl_en;
+    logic       skl_en;
+    logic       skr_en;
+    logic       blpre_n;
+    logic       sae;
+    logic       sdo;
+    logic       sdo_valid;
+    logic [6:0] bit_index;
+  } expected_t;
+
+  // Idle: every output low but blpre_n
+  function automatic expected_t expect_idle();
+    expected_t e;
+    e         = '0;
+    e.blpre_n = 1'b1;
+    return e;
+  endfunction
+
+  // ID read, after the cycle table of the sequencer's documentation
+  function automatic expected_t expect_id(int n);
+    expected_t e;
+    int r, p;
+    e = expect_idle();
+    if (n >= 1 && n <= 64) begin
+      r = (n - 1) / 8;
+      p = n - 8 * r;
+      e.trig    = 8'(p <= 4) << r;
+      e.blpre_n = p != 2;
+      e.wl_en   = 8'(p == 3 || p == 4) << r;
+      e.sae     = p == 4;
+    end
+    if (n >= 5 && n <= 68) begin
+      e.bit_index = n - 5;
+      e.sdo_valid = 1'b1;
+      e.sdo       = array.normal_bit(n - 5);
+    end
+    return e;
+  endfunction
+
+  // mask read
+  function automatic expected_t expect_mask(int n);
+    expected_t e;
+    int r, p, m;
+    e = expect_idle();
+    if (n >= 1 && n <= 112) begin
+      r = (n - 1) / 14;
+      p = n - 14 * r;
+      e.skl_en  = p <= 6;
+      e.skr_en  = p >= 8 && p <= 13;
+      e.trig    = 8'((p >= 2 && p <= 5) || (p >= 9 && p <= 12)) << r;
+      e.blpre_n = p != 3 && p != 10;
+      e.wl_en   = 8'(p == 4 || p == 5 || p == 11 || p == 12) << r;
+      e.sae     = p == 5 || p == 12;
+    end
+    m = n - 13;
+    if (m >= 0 && m % 14 < 8 && m / 14 < 8) begin
+      e.bit_index = 8 * (m / 14) + m % 14;
+      e.sdo_valid = 1'b1;
+      e.sdo       = mask_bit(e.bit_index);
+    end
+    return e;
+  endfunction
+
+  function automatic void compare(string where, string name, logic actual, logic expected);
+    checks++;
+    if (actual !== expected)
+      fail($sformatf("%s: %s is %b, expected %b", where, name, actual, expected));
+  endfunction
+
+  function automatic void compare_row(string where, string name, logic [7:0] actual,
+                                      logic [7:0] expected);
+    checks++;
+    if (actual !== expected)
+      fail($sformatf("%s: %s is %b, expected %b", where, name, actual, expected));
+  endfunction
+
+  function automatic void check_outputs();
+    expected_t e;
+    logic      e_busy, e_done;
+    string     where;
+
+    e      = expect_idle();
+    e_busy = 1'b0;
+    e_done = ref_done;
+    where  = "idle";
+    if (rst_n !== 1'b1)
+      where = "in reset";
+    if (ref_active) begin
+      e      = ref_mode ? expect_mask(ref_cycle) : expect_id(ref_cycle);
+      e_busy = 1'b1;
+      where  = $sformatf("%s, cycle %0d", ref_label, ref_cycle);
+    end
+
+    compare_row(where, "trig", trig, e.trig);
+    compare_row(where, "wl_en", wl_en, e.wl_en);
+    compare(where, "skl_en", skl_en, e.skl_en);
+    compare(where, "skr_en", skr_en, e.skr_en);
+    compare(where, "blpre_n", blpre_n, e.blpre_n);
+    compare(where, "sae", sae, e.sae);
+    compare(where, "sdo_valid", sdo_valid, e.sdo_valid);
+    if (e.sdo_valid)
+      compare($sformatf("%s, bit %0d", where, e.bit_index), "sdo", sdo, e.sdo);
+    else
+      compare(where, "sdo", sdo, e.sdo);
+    compare(where, "busy", busy, e_busy);
+    compare(where, "done", done, e_done);
+
+    if (e.sdo_valid) begin
+      bits_expected++;
+      if (sdo_valid === 1'b1 && sdo === e.sdo)
+        bits_matched++;
+    end
+  endfunction
+
+  // Mid-cycle, and just after an asynchronous reset
+  always @(negedge clk)
+    if (reset_seen === 1'b1)
+      check_outputs();
+
+  always @(negedge rst_n) begin
+    reset_seen = 1'b1;
+    #1;
+    check_outputs();
+  end
+
+  // CONTROL RULES
+  // Checked at every change of a macro control, once the change has settled.
+  logic [7:0] was_trig;
+  logic       was_skl, was_skr, was_blpre_n, was_sae;
+
+  always @(trig or skl_en or skr_en or wl_en or blpre_n or sae) begin
+    #0.1;
+    if (reset_seen === 1'b1 && rst_n === 1'b1) begin
+      if ((skl_en !== was_skl || skr_en !== was_skr) && (was_trig !== 8'd0 || trig !== 8'd0))
+        fail($sformatf("skew went from %s to %s with trig %b before and %b after",
+                       skew_name(was_skl, was_skr), skew_name(skl_en, skr_en), was_trig, trig));
+      if (skl_en === 1'b1 && skr_en === 1'b1)
+        fail("skl_en and skr_en both high");
+      if ($countones(trig) > 1)
+        fail($sformatf("trig %b has more than one row high", trig));
+      if ((wl_en & ~trig) !== 8'd0)
+        fail($sformatf("wl_en %b outside trig %b", wl_en, trig));
+      if (sae === 1'b1 && blpre_n !== 1'b1)
+        fail("sae high while blpre_n is low");
+      if (sae === 1'b1 && was_sae !== 1'b1 && was_blpre_n !== 1'b1)
+        fail("sae rose in the same instant as blpre_n");
+      if (sae === 1'b1 && was_sae !== 1'b1 && !$onehot(wl_en))
+        fail($sformatf("sae rose with wl_en %b", wl_en));
+
+      // Skew of each generation: none in the ID read, left then right in the mask read
+      for (int r = 0; r < 8; r++)
+        if (trig[r] === 1'b1 && was_trig[r] !== 1'b1 && ref_active) begin
+          generations[r]++;
+          if (!ref_mode && {skl_en, skr_en} !== 2'b00)
+            fail($sformatf("row %0d generated with skew %s in an ID read", r,
+                           skew_name(skl_en, skr_en)));
+          if (ref_mode && generations[r] == 1 && {skl_en, skr_en} !== 2'b10)
+            fail($sformatf("row %0d, first generation with skew %s, expected left", r,
+                           skew_name(skl_en, skr_en)));
+          if (ref_mode && generations[r] == 2 && {skl_en, skr_en} !== 2'b01)
+            fail($sformatf("row %0d, second generation with skew %s, expected right", r,
+                           skew_name(skl_en, skr_en)));
+          if (generations[r] > (ref_mode ? 2 : 1))
+            fail($sformatf("row %0d generated %0d times", r, generations[r]));
+        end
+    end
+    was_trig    = trig;
+    was_skl     = skl_en;
+    was_skr     = skr_en;
+    was_blpre_n = blpre_n;
+    was_sae     = sae;
+  end
+
+  // STIMULUS
+  // Every task below starts and ends at a drive point, a quarter period after a rising edge.
+  task automatic next_cycle();
+    @(posedge clk);
+    #(PERIOD / 4);
+  endtask
+
+  task automatic idle(input int cycles);
+    repeat (cycles) next_cycle();
+  endtask
+
+  // One read from start to the first drive point with busy low. rst_n is held low for two cycles
+  // from reset_cycle, and a start with the other mode is raised in each of the extra_start cycles.
+  // Cycle n here is the cycle of the reference, counted from the accepting edge.
+  task automatic run_read(input logic mode, input string label, input int reset_cycle = -1,
+                          input int extra_start_1 = -1, input int extra_start_2 = -1,
+                          input int extra_start_3 = -1);
+    int n;
+    int ended;
+
+    read_label = label;
+    start = 1'b1;
+    test  = mode;
+    ended = 0;
+    for (n = 0; n <= READ_LIMIT; n++) begin
+      next_cycle();
+      start = 1'b0;
+      test  = mode;
+      if (n == extra_start_1 || n == extra_start_2 || n == extra_start_3) begin
+        start = 1'b1;
+        test  = !mode;
+      end
+      if (n == reset_cycle)
+        rst_n = 1'b0;
+      if (n == reset_cycle + 2)
+        rst_n = 1'b1;
+      if (busy === 1'b0 && rst_n === 1'b1 && n >= reset_cycle + 2) begin
+        ended = 1;
+        break;
+      end
+    end
+    start = 1'b0;
+
+    if (!ended) begin
+      fail($sformatf("%s: busy still high after %0d cycles", label, READ_LIMIT));
+      rst_n = 1'b0;
+      next_cycle();
+      rst_n = 1'b1;
+    end else if (reset_cycle < 0) begin
+      if (bits_expected != 64 || bits_matched != 64)
+        fail($sformatf("%s: %0d of %0d bits as expected, 64 due", label, bits_matched, bits_expected));
+      for (int r = 0; r < 8; r++)
+        if (generations[r] != (mode ? 2 : 1))
+          fail($sformatf("%s: row %0d generated %0d times", label, r, generations[r]));
+    end
+    $display("%s: %0d of %0d bits as expected, %0d failures so far", label, bits_matched,
+             bits_expected, failures);
+  endtask
+
+  // SECOND PATTERN
+  // Distinct rows, each asymmetric about its middle column, and one to three marginal cells a row.
+  task automatic load_pattern();
+    logic [63:0] normal, marginal;
+    normal   = 64'hF0E1_D2C3_B4A5_9687;
+    marginal = 64'h8340_2010_0804_0201;
+    for (int i = 0; i < 64; i++)
+      array.cells[i] = marginal[i] ? {normal[i], 2'b01} : {3{normal[i]}};
+  endtask
+
+  initial begin
+    #(PERIOD / 4);
+    rst_n = 1'b0;
+    start = 1'b0;
+    test  = 1'b0;
+    idle(3);
+    rst_n = 1'b1;
+    idle(3);
+
+    // NORMAL OPERATION
+    run_read(1'b0, "ID read");
+    idle(2);
+    run_read(1'b1, "mask read");
+    idle(2);
+
+    // START WHILE BUSY
+    run_read(1'b0, "ID read with starts while busy", -1, 3, 30, 68);
+    idle(2);
+    run_read(1'b1, "mask read with starts while busy", -1, 7, 60, 118);
+    idle(2);
+
+    // RESET IN A READ
+    run_read(1'b1, "mask read reset in row 3", 47);
+    idle(3);
+    run_read(1'b0, "ID read after a reset");
+    idle(2);
+    run_read(1'b0, "ID read reset in row 3", 27);
+    idle(3);
+    run_read(1'b1, "mask read after a reset");
+    idle(2);
+    run_read(1'b0, "ID read reset while shifting", 66);
+    idle(3);
+    run_read(1'b0, "ID read after a reset while shifting");
+
+    // BACK TO BACK
+    run_read(1'b1, "mask read after an ID read");
+    run_read(1'b0, "ID read after a mask read");
+    idle(2);
+
+    // SECOND PATTERN
+    load_pattern();
+    run_read(1'b0, "ID read of the second pattern");
+    run_read(1'b1, "mask read of the second pattern");
+    idle(3);
+
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
