@@ -1,0 +1,27 @@
+export DESIGN_NAME = dh_sequencer
+export PLATFORM    = sky130hd
+
+# SOURCES
+# run.sh passes DESIGN_CONFIG as an absolute path, so the repository is found from it.
+DHOMARK_ROOT := $(abspath $(dir $(DESIGN_CONFIG))/..)
+export VERILOG_FILES = $(DHOMARK_ROOT)/rtl/dh_sequencer.sv
+export SDC_FILE      = $(DHOMARK_ROOT)/flow/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# FLOORPLAN
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.65
+
+# The grid's edge stripe and its via stacks reach past the core. With the default 1 um margin
+# they sat beside a met3 pin at the die edge and left two spacing violations that routing
+# never cleared.
+export CORE_MARGIN = 4
+
+# TIMING CORNERS
+# The flow repairs at both ends of the macro's range, 1.62 to 1.98 V and 0 to 70 C. Each Liberty
+# lies just outside that range, so the corners are no easier than the product's.
+SKY130HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1

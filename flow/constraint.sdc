@@ -1,0 +1,50 @@
+# CLOCK
+# The 1 MHz bench clock. The tester's own logic and the macro's drivers run on the same edge.
+set period 1000.0
+create_clock -name clk -period $period [get_ports clk]
+set_clock_uncertainty 0.2 [get_clocks clk]
+
+# DERATE
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# PORT GROUPS
+set tester_inputs [get_ports {start test rst_n}]
+set column_inputs [get_ports {q[*]}]
+set macro_outputs [get_ports {trig[*] skl_en skr_en wl_en[*] blpre_n sae}]
+set tester_outputs [get_ports {sdo sdo_valid busy done}]
+
+# DRIVERS AND LOADS
+# The column latches and the tester are modelled by a small kit buffer, which is weaker than
+# either, so input slews are not optimistic. Each output drives one macro driver or one tester
+# flip-flop, and 20 fF covers that pin with its wire from the sequencer's edge.
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [concat $tester_inputs $column_inputs]
+set_load 0.02 [concat $macro_outputs $tester_outputs]
+
+# TESTER INPUTS
+# start, test and rst_n come from the tester's flip-flops on the rising edge. They can move 1 ns
+# after that edge at the earliest, and have settled within a fifth of the period. rst_n is
+# asynchronous, so these delays set its recovery and removal checks.
+set_input_delay -clock clk -max [expr {0.2 * $period}] $tester_inputs
+set_input_delay -clock clk -min 1.0 $tester_inputs
+
+# COLUMN INPUTS
+# q changes only after sae rises, which is one clock edge before q is captured. The earliest
+# change is sae's clock-to-output, its macro driver and the column amplifier's decision, so 1 ns
+# is a floor that no corner undercuts. The latches have settled within a tenth of the period,
+# far longer than the few nanoseconds that the amplifier and latch take.
+set_input_delay -clock clk -max [expr {0.1 * $period}] $column_inputs
+set_input_delay -clock clk -min 1.0 $column_inputs
+
+# MACRO OUTPUTS
+# Each step of the macro (precharge, generation, word line, sense) must finish inside the cycle
+# that its control starts, so the control may take at most a tenth of the period to arrive. The
+# drivers have no clock, so a change right after the edge is safe and the hold budget is 0.
+set_output_delay -clock clk -max [expr {0.1 * $period}] $macro_outputs
+set_output_delay -clock clk -min 0.0 $macro_outputs
+
+# TESTER OUTPUTS
+# sdo and the flags are sampled by the tester at the next rising edge. A fifth of the period is
+# kept for the tester's wiring and setup, and its flip-flops need 1 ns of hold after the edge.
+set_output_delay -clock clk -max [expr {0.2 * $period}] $tester_outputs
+set_output_delay -clock clk -min -1.0 $tester_outputs

@@ -1,0 +1,94 @@
+#!/bin/bash
+# Usage: flow/run.sh [WORK]   (WORK defaults to build/flow)
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$(realpath -m "${1:-$root/build/flow}")
+: "${FLOW_HOME:?FLOW_HOME must point at the OpenROAD flow scripts}"
+: "${PDK_ROOT:?PDK_ROOT must point at the kit}"
+
+orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2)
+
+# STOCK FLOW
+# A stale stage in WORK would be taken as done, so every run starts empty.
+rm -rf "$work"/logs "$work"/objects "$work"/reports "$work"/results "$work"/flow_report.txt
+mkdir -p "$work"
+if ! "${orfs[@]}" finish > "$work/flow.log" 2>&1; then
+  tail -n 30 "$work/flow.log" >&2
+  echo "flow: the stock flow failed, see $work/flow.log" >&2
+  exit 1
+fi
+
+setting() {
+  "${orfs[@]}" -s "print-$1" | sed -n "s|^$1: ||p"
+}
+results=$(setting RESULTS_DIR)
+reports=$(setting REPORTS_DIR)
+logs=$(setting LOG_DIR)
+
+# ROUTING
+# The detailed router's last report lists each remaining violation under its own header line.
+drc_report="$reports/5_route_drc.rpt"
+if [ ! -f "$drc_report" ] || ! grep -q "DRT-0199" "$logs/5_2_route.log"; then
+  echo "flow: no final detailed-routing report in $reports" >&2
+  exit 1
+fi
+report="$work/flow_report.txt"
+{
+  echo "section routing"
+  echo "route_violations $(grep -c '^violation type:' "$drc_report" || true)"
+} > "$report"
+
+# SIGN-OFF TIMING
+# The committed SDC is read again, so the derate and budgets are the repository's own. The
+# parasitics are the flow's one nominal extraction, used at both corners.
+cat > "$work/report.tcl" <<EOF
+set out [open $report a]
+define_corners slow fast
+read_liberty -corner slow $(setting SLOW_LIB_FILES)
+read_liberty -corner fast $(setting FAST_LIB_FILES)
+read_db $results/6_final.odb
+read_sdc $root/flow/constraint.sdc
+read_spef $results/6_final.spef
+set_propagated_clock [all_clocks]
+
+# Unclocked registers, ports without delays or loops would drop paths and flatter the slack.
+sta::redirect_string_begin
+check_setup -verbose
+set warnings [llength [regexp -all -inline -line {^\S.*\$} [sta::redirect_string_end]]]
+puts \$out "section timing"
+puts \$out "constraint_warnings \$warnings"
+puts \$out "period_ns [get_property [get_clocks clk] period]"
+foreach corner {slow fast} {
+  report_checks -scenes \$corner -path_delay min_max -format full_clock_expanded -digits 4 \\
+    > $work/timing_\$corner.rpt
+  puts \$out "setup_slack_\${corner}_ns [format %.4f [sta::worst_slack -scene \$corner -max]]"
+  puts \$out "hold_slack_\${corner}_ns [format %.4f [sta::worst_slack -scene \$corner -min]]"
+}
+
+# Fill, decap and tap cells have only supply pins, so they are left out of the count.
+puts \$out "section design"
+set block [ord::get_db_block]
+set cells 0
+foreach inst [\$block getInsts] {
+  foreach iterm [\$inst getITerms] {
+    set net [\$iterm getNet]
+    if {\$net != "NULL" && [\$net getSigType] ni {POWER GROUND}} {
+      incr cells
+      break
+    }
+  }
+}
+set core [\$block getCoreArea]
+set dbu [\$block getDbUnitsPerMicron]
+puts \$out "cells \$cells"
+puts \$out "core_area_um2 [expr {double([\$core dx]) * [\$core dy] / \$dbu / \$dbu}]"
+close \$out
+EOF
+
+if ! openroad -no_init -no_splash -exit "$work/report.tcl" > "$work/report.log" 2>&1; then
+  tail -n 30 "$work/report.log" >&2
+  echo "flow: the timing report failed, see $work/report.log" >&2
+  exit 1
+fi
+cat "$report"
