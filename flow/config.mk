@@ -8,6 +8,9 @@ export VERILOG_FILES = $(DHOMARK_ROOT)/rtl/dh_sequencer.sv
 export SDC_FILE      = $(DHOMARK_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# The kit's adder map turns the small counters into half adders whose SUM is left unread.
+export ADDER_MAP_FILE :=
+
 # FLOORPLAN
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.65

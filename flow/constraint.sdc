@@ -2,6 +2,8 @@
 # The 1 MHz bench clock. The tester's own logic and the macro's drivers run on the same edge.
 set period 1000.0
 create_clock -name clk -period $period [get_ports clk]
+
+# The bench clock's jitter and the tree's skew between corners
 set_clock_uncertainty 0.2 [get_clocks clk]
 
 # DERATE
@@ -29,10 +31,10 @@ set_input_delay -clock clk -max [expr {0.2 * $period}] $tester_inputs
 set_input_delay -clock clk -min 1.0 $tester_inputs
 
 # COLUMN INPUTS
-# q changes only after sae rises, which is one clock edge before q is captured. The earliest
-# change is sae's clock-to-output, its macro driver and the column amplifier's decision, so 1 ns
-# is a floor that no corner undercuts. The latches have settled within a tenth of the period,
-# far longer than the few nanoseconds that the amplifier and latch take.
+# q changes only after sae rises and is loaded at the next edge, so it has a whole cycle. Its
+# earliest change follows sae's clock-to-output, the macro's driver and the column amplifier,
+# and 1 ns is a low bound for that chain. The long-channel amplifier and the output latch take a
+# few nanoseconds, well inside the tenth of the period that is budgeted.
 set_input_delay -clock clk -max [expr {0.1 * $period}] $column_inputs
 set_input_delay -clock clk -min 1.0 $column_inputs
 
@@ -45,6 +47,7 @@ set_output_delay -clock clk -min 0.0 $macro_outputs
 
 # TESTER OUTPUTS
 # sdo and the flags are sampled by the tester at the next rising edge. A fifth of the period is
-# kept for the tester's wiring and setup, and its flip-flops need 1 ns of hold after the edge.
+# kept for the tester's wiring and setup, and 1 ns of hold after the edge is budgeted for its
+# flip-flops.
 set_output_delay -clock clk -max [expr {0.2 * $period}] $tester_outputs
 set_output_delay -clock clk -min -1.0 $tester_outputs

@@ -41,7 +41,9 @@ report="$work/flow_report.txt"
 
 # SIGN-OFF TIMING
 # The committed SDC is read again, so the derate and budgets are the repository's own. The
-# parasitics are the flow's one nominal extraction, used at both corners.
+# flow extracts at nominal RC only, so each corner gets its own extraction with the kit's
+# OpenRCX rules, maximum RC at slow and minimum RC at fast.
+rules="$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A"
 cat > "$work/report.tcl" <<EOF
 set out [open $report a]
 define_corners slow fast
@@ -49,8 +51,15 @@ read_liberty -corner slow $(setting SLOW_LIB_FILES)
 read_liberty -corner fast $(setting FAST_LIB_FILES)
 read_db $results/6_final.odb
 read_sdc $root/flow/constraint.sdc
-read_spef $results/6_final.spef
 set_propagated_clock [all_clocks]
+
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $rules.max.calibre
+write_spef $work/slow.spef
+extract_parasitics -ext_model_file $rules.min.calibre
+write_spef $work/fast.spef
+read_spef -corner slow $work/slow.spef
+read_spef -corner fast $work/fast.spef
 
 # Unclocked registers, ports without delays or loops would drop paths and flatter the slack.
 sta::redirect_string_begin
