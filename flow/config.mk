@@ -21,8 +21,9 @@ export PLACE_DENSITY    = 0.65
 export CORE_MARGIN = 4
 
 # TIMING CORNERS
-# The flow repairs at both ends of the macro's range, 1.62 to 1.98 V and 0 to 70 C. Each Liberty
-# lies just outside that range, so the corners are no easier than the product's.
+# The flow repairs at both ends of the macro's range, 1.62 to 1.98 V and 0 to 70 C. The slow
+# Liberty lies beyond that range in supply and temperature. The kit has no fast Liberty at
+# 1.98 V, so its fastest one is taken, 30 mV short of 1.98 V but 40 C colder than 0 C.
 SKY130HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
