@@ -4,7 +4,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIG := signoff/dhomark.toml
 CELL_CONFIG := signoff/dhomark_cell.toml
 
-.PHONY: all deps levels layout plots test signoff id check crossings clean
+.PHONY: all deps levels layout plots test signoff id check crossings flow clean
 all: cosim levels layout
 
 include mk/sequencer.mk
@@ -25,9 +25,16 @@ build/gds/dh_bitcell.gds: layout/dh_bitcell.py
 build/gds/dh_array.gds: layout/dh_array.py layout/dh_bitcell.py
 	$(KLAYOUT_PYTHON) layout/dh_array.py $@
 
-# The layout plots in doc/ are generated and committed; remake them after a layout change.
-plots: build/gds/dh_bitcell.gds
+# The plots in doc/ are generated and committed: the layout from the GDS, the others from the last
+# `make signoff` or `make check` in build/signoff/dhomark.
+plots: deps build/gds/dh_bitcell.gds
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/gds/dh_bitcell.gds doc/dh_bitcell_layout.png
+	$(PYTHON) doc/plots.py build/signoff/dhomark/spec doc
+
+# The sequencer through the stock OpenROAD flow into build/flow, with its timing and routing figures.
+flow:
+	bash flow/run.sh build/flow
+	cat build/flow/flow_report.txt
 
 test: deps
 	$(PYTHON) -m pytest -q tests

@@ -121,9 +121,7 @@ def show(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Sequencer testbench and reset test in Icarus.")
     parser.add_argument("--root", default=".", help="project root")
-    parser.add_argument("--cells", default=os.environ.get("DHOMARK_LOGIC_CELLS", CELLS),
-                        help="array file, three bits N L R a cell (default: DHOMARK_LOGIC_CELLS, "
-                             f"else {CELLS})")
+    parser.add_argument("--cells", default=CELLS, help=f"array file, three bits N L R a cell (default {CELLS})")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/logic"))
     args = parser.parse_args(argv)
 

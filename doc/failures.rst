@@ -174,3 +174,18 @@ sf (``.ci/run`` on commit 53e955b, two samples), over the plan's 0.5 ns, while f
 are at 1.62 V with res and cap high, so the slow detectors and the slow passives add. The spread over the
 five corners, 0.21 ns, is about the width of the window, so shifting the delay alone cannot bring both ends
 inside. Every function and margin row holds at both corners. It is on the pending list.
+
+Routing of the sequencer that never converged
+---------------------------------------------
+
+With the flow's default core margin of 1 um, the power grid's edge stripe and its via stacks reached past
+the core, beside the skl_en pin on metal3 at the die edge. Two metal3 spacing violations stayed open through
+more than 50 detailed-routing iterations (``flow`` bench, outside CI). A core margin of 4 um leaves room
+between the grid and the pins, and routing finishes clean.
+
+Half adders with unread outputs
+-------------------------------
+
+The kit's adder map built the sequencer's small counters from half adders whose SUM outputs were left
+unread, and the resizer warned about eight of them. The flow now runs with an empty adder map, so the
+counters are built from plain gates.

@@ -14,8 +14,8 @@ generated or blpre_n low, q goes unknown.
 
 ## Array file
 
-The model reads `tests/cases/logic_array.mem`, which the Python model writes. `--cells PATH` (or
-the variable `DHOMARK_LOGIC_CELLS`) picks another file, passed to vvp as `+cells=PATH`. The file
+The model reads `tests/cases/logic_array.mem`, which the Python model writes. `--cells PATH` picks
+another file, passed to vvp as `+cells=PATH`. The file
 holds `//` comment lines and 64 data lines of three binary digits `NLR`, line i for cell
 i = 8 x row + column:
 
