@@ -26,8 +26,9 @@ corners, two samples, extracted bit cell) unless a row names another run.
        precharge (TRIGP), so the race starts from DC branch currents. Latch, isolation and precharge
        devices are large.
      - ``population`` prints ``agreement``, the share of cells whose bit follows their own held branch
-       difference: 0.83 to 0.93 over the five corners, so the 0.9 target is still open and on the
-       pending list. See the design failures for the runs that traced the rest to the precharge PMOS
+       difference: 0.88 to 0.95 over the five corners on the extracted cell (0.83 to 0.93 on the
+       schematic cell), with 0.89 in one sample at ff, so the 0.9 target is still open and on the pending
+       list. See the design failures for the runs that traced the rest to the precharge PMOS
        and the latch NMOS.
    * - D2
      - A skew channel switched onto SL while SL moves acts mostly through its charge, so the effective
@@ -35,8 +36,9 @@ corners, two samples, extracted bit cell) unless a row names another run.
      - blocks model agreement
      - Skew switches change only while TRIG is low. SL and SR carry 50 fF MIM capacitors so that they
        hold their overlap voltage through the race (see failures).
-     - ``offset`` prints ``skew_na`` beside ``skew_trip_na`` and their ratio. The ratio is 0.64 to 0.76
-       at the five corners, so the 20% agreement is still open and on the pending list.
+     - ``offset`` prints ``skew_na`` beside ``skew_trip_na`` and their ratio. The ratio is 0.576 to 0.646
+       at the five corners on the extracted cell, so the 20% agreement is still open and on the pending
+       list; the model takes the trip shift.
    * - D3
      - The branch voltage V_S was not one voltage, so offset_ratio changed with the probe time.
      - blocks layout offset
@@ -53,8 +55,9 @@ corners, two samples, extracted bit cell) unless a row names another run.
      - Coverage was budgeted for one supply and temperature corner, not pooled over four.
      - blocks the coverage goal
      - Skew set against the drift of all four corners.
-     - The coverage goal over the per-corner ``flips`` and ``missed`` counts; the model's resampled
-       coverage comes with the model.
+     - The coverage goal over the per-corner ``flips`` and ``missed`` counts. ``population`` fits the
+       model's drift to each run's flip fraction and prints ``model_coverage_shortfall``, the chance that
+       400 cells show under 90% coverage (0 in nine of ten runs, 0.045 in one sample at sf in the run of the datasheet).
    * - D6
      - A schematic-only fault stops working once the cell is drawn.
      - blocks faults
@@ -87,8 +90,10 @@ corners, two samples, extracted bit cell) unless a row names another run.
    * - D11
      - The model took its skew and sigma at the corner's own supply and temperature.
      - costs margin on model agreement
-     - The population bench takes the model's block figures at 1.8 V, 27 C of its process corner.
-     - Not built yet: comes with the model.
+     - The population bench takes the model's block figures at 1.8 V, 27 C of its process corner, through
+       the offset bench's own search functions.
+     - ``model_agreement`` row (``population.model_error``): -0.020 to 0.004 (means of two samples) at the five corners in the run of
+       the datasheet.
    * - D12
      - Leaving out the balancing strap may not move the extracted offset past the limit.
      - blocks faults

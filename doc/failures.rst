@@ -189,3 +189,19 @@ Half adders with unread outputs
 The kit's adder map built the sequencer's small counters from half adders whose SUM outputs were left
 unread, and the resizer warned about eight of them. The flow now runs with an empty adder map, so the
 counters are built from plain gates.
+
+Overlap spread from the resistor corner and the detectors
+---------------------------------------------------------
+
+On a bench of one driver and one row of eight extracted cells (``signoff sim benches/trigdrv_overlap.toml
+overlap``, outside CI; nominal figures within about 11 ps of the middle of the CI ranges), the nominal t_ov
+is 0.334 ns at fs and 0.465 ns at sf, and 0.339 and 0.472 ns at the two passive crossings. Mismatch adds a
+sigma of 24 ps at ss (eight samples), mostly from the half-width TRIGN detector, which is the 40 to 90 ps
+spread between the rows of one macro run. The MOS capacitors offset the resistor corner at ss and ff, but
+the difference of the two slow-input detector delays follows the transistors (47 to 138 ps), and the
+resistor corner alone moves t_ov by about 56 ps either way at the crossings. Two changes were tried on
+that bench. With the TRIGN detector and its chain at full width, mismatch fell to 20 ps and the nominal
+spread stayed at 0.327 to 0.474 ns. With two plain inverter stages ahead of the TRIGP ramp and shorter
+resistors, the spread was 0.290 to 0.416 ns, or 0.347 to 0.507 ns once recentred by length. Together with
+the matched res_high_po sections before them, these are three attempts. Nominal spread plus mismatch stays
+wider than the 0.2 ns window with this structure, so the miss stands; neither change was kept.

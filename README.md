@@ -32,13 +32,16 @@ smaller than the skew, and the production tester masks those. The macro runs fro
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone with an empty HOME on commit 53e955b, which runs
-`signoff run` whole on both configurations (`signoff/dhomark.toml` and `signoff/dhomark_cell.toml`). The
-corners are tt 1.8 V 27 C, ss 1.62 V 0 C, ff 1.98 V 70 C, sf 1.62 V 70 C and fs 1.98 V 0 C, with the
-passives following the process, and every row runs two fixed-seed mismatch samples. A population run
-holds 200 cells, so a mean of two is taken over 400. In every bench the bit cell is the extracted layout
-(Magic, capacitance only) and the periphery is schematic with its estimated wire outside the array, so
-signoff labels these rows "schematic"; the cell's own configuration simulates the extracted cell alone.
+The figures below come from `.ci/run` in a clean clone with an empty HOME on commit 2fd20ba, which runs
+`signoff run` whole on both configurations (`signoff/dhomark.toml` and `signoff/dhomark_cell.toml`). An
+earlier run of the same command on commit 53e955b, before the model, the sequencer's bench and the flow
+were added, gave the same figure for every row that the two share. The corners are tt 1.8 V 27 C, ss
+1.62 V 0 C, ff 1.98 V 70 C, sf 1.62 V 70 C and fs 1.98 V 0 C, with the passives following the process,
+and every row runs two fixed-seed mismatch samples. A population run holds 200 cells, so a mean of two
+is taken over 400. In every bench the bit cell is the extracted layout (Magic, capacitance only) and the
+periphery is schematic with its estimated wire outside the array, so signoff labels these rows
+"schematic"; the cell's own configuration simulates the extracted cell alone. `doc/datasheet.rst` gives
+every figure with the mask procedure for the tester.
 
 | Row | Limit | tt | ss | ff | sf | fs | Netlist | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -105,12 +108,39 @@ The two planted cell faults fail `cell_offset` at every corner in that run: the 
 `crossings/dhomark_crossings.toml`, outside CI, and writes `crossings/record.md` with its commit. Every
 row holds there except t_ov at ff with the passives high (0.524 ns).
 
+### Model, sequencer and flow
+
+The Python model (`dhomark/model.py`) treats each bit as the sign of the branch difference plus the
+nominal cell's offset, the skew's trip shift and the branches' noise, all in amperes. Each population run
+takes its parameters at 1.8 V, 27 C of its process corner from its own held cells and trip searches, and
+draws 100,000 cells (about 3 ms, against 5 to 7 minutes for the population run itself). Same run:
+
+| Figure | tt | ss | ff | sf | fs | Limit |
+|---|---|---|---|---|---|---|
+| Transistors' flagged fraction (mean of 2) | 0.118 | 0.133 | 0.123 | 0.150 | 0.138 | at most 0.25 (stretch) |
+| Model's flagged fraction, noise set to zero (mean of 2) | 0.120 | 0.121 | 0.126 | 0.142 | 0.117 | |
+| Model less transistors (mean of 2) | 0.002 | -0.012 | 0.004 | -0.008 | -0.020 | within 0.06 |
+| Uniqueness over 1000 model chips (mean of 2) | 0.500 | 0.500 | 0.500 | 0.500 | 0.500 | 0.48 to 0.52 (stretch) |
+| Branches' noise, uA rms (estimate) | 1.00 | 0.83 | 1.20 | 2.07 | 0.73 | |
+| Bit-error rate of the unmasked bits (estimate) | 0.0005 | 0.0002 | 0.0010 | 0.0105 | 0.00004 | |
+
+The branch-width fault also moves the model: in a population run at tt with the fault applied (`signoff sim`,
+two samples, outside CI) the model's ones fraction fell from 0.4999 to 0 and its offset from -0.0014 to -5.76
+sigma.
+
+The sequencer's self-checking testbench (`benches/logic/`, 12040 checks around a behavioural array whose
+bits the model wrote into `tests/cases/logic_array.mem`) reports 0 failures, and the Icarus reset test 0
+unknown output bits. The stock OpenROAD flow (`flow/`, sky130_fd_sc_hd) routes the sequencer with 0
+violations in 302 cells and 6026 um2 of core, with a worst slack of 0.772 ns at the slow Liberty and
+0.094 ns at the fast one, both hold, with a 5% derate and 0.2 ns of clock uncertainty. The same-skew
+fault fails the testbench.
+
 ### Run times
 
-In that run, with other jobs on the machine: macro 8.4 to 17.2 minutes a run (cap 25), population 3.4
-to 4.9 (cap 15), offset 0.8 to 1.1 (cap 10), cell_offset 16 to 33 s (cap 2). The spec group of
-`dhomark` took 31 minutes, its fault 9.4 minutes, and the cell's configuration 2.5 minutes; the whole
-`.ci/run` took 42.4 minutes on eight cores.
+In that run, on eight cores with other jobs on the machine: macro 10.5 to 14.3 minutes a run (cap 25),
+population 5.0 to 7.3 (cap 15), offset 1.4 to 1.7 (cap 10), flow 2.2 (cap 10), logic under a second
+(cap 5), cell_offset about 20 to 30 s (cap 2). The spec group of `dhomark` took 32 minutes. Its two faults took 9.2 minutes and the cell's configuration, with its two faults, 2.3 minutes. The whole
+`.ci/run` took 42.9 minutes on eight cores (42.4 on commit 53e955b).
 
 ## Use
 
@@ -126,8 +156,9 @@ a fresh clone with an empty HOME from a virtual environment that had neither num
 `make test` installed them and passed. `make id` runs two mismatch samples, so its summary line gives each
 figure as the range over the two; the exact `id_low` and `id_high` of each sample are in
 `build/signoff/dhomark.sim.macro/spec/macro/tt_sample_N/post.log`. `make check` is the test command that
-CI runs through `.ci/run`. Other targets: `make layout` (GDS into `build/gds/`), `make plots` (the layout
-plot) and `make crossings` (outside CI, about 11 minutes on eight cores).
+CI runs through `.ci/run`. Other targets: `make layout` (GDS into `build/gds/`), `make flow` (the sequencer
+through the stock OpenROAD flow into `build/flow/`), `make plots` (the datasheet's plots, from the last
+`make check`) and `make crossings` (outside CI, about 11 minutes on eight cores).
 
 ## Tools
 
@@ -136,7 +167,8 @@ specification's limits in `signoff/dhomark.limits.toml` and `signoff/dhomark_cel
 last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`. It also needs ngspice 45, Icarus Verilog 13, Magic and Netgen (through signoff's DRC,
 LVS and extraction), KLayout with its Python module (`$PYTHON_EXE`, for the layout scripts), the sky130A
-PDK under `$PDK_ROOT`, GNU make and Python 3.11 with the packages of `requirements.txt`.
+PDK under `$PDK_ROOT`, OpenROAD and Yosys with the stock OpenROAD flow scripts under `$FLOW_HOME`, GNU
+make and GNU time, and Python 3.11 with the packages of `requirements.txt`.
 
 ## Files
 
@@ -146,9 +178,10 @@ PDK under `$PDK_ROOT`, GNU make and Python 3.11 with the packages of `requiremen
 | `levels/` | dh_array and dh_macro with the wire outside the array, generated by `make_levels.py` |
 | `layout/` | the klayout.db scripts that draw the bit cell and tile the array, and the layout plot |
 | `rtl/` | the sequencer |
-| `benches/` | the macro deck, the offset, population and cell_offset benches, the co-simulation harness |
-| `dhomark/` | rawfile reading, log checks, trip search, population counts, capacitance and wire figures |
+| `flow/` | the sequencer's configuration, constraints and run script for the stock OpenROAD flow |
+| `benches/` | the macro deck, the offset, population, cell_offset, logic and flow benches, the co-simulation harness, and a hand-run driver bench (`trigdrv_overlap`) |
+| `dhomark/` | rawfile reading, log checks, trip searches, population counts, the model and its noise estimate, capacitance and wire figures |
 | `signoff/` | both configurations, the locked limits and the pending list |
 | `crossings/` | the crossings configuration, its record and the script that writes it |
 | `tests/` | unit tests, `cases/` (inputs written here) and `faults/` (planted bugs) |
-| `doc/` | design review, design failures and the layout plot |
+| `doc/` | datasheet, design review, design failures, and the plots with their script |
