@@ -205,3 +205,29 @@ spread stayed at 0.327 to 0.474 ns. With two plain inverter stages ahead of the 
 resistors, the spread was 0.290 to 0.416 ns, or 0.347 to 0.507 ns once recentred by length. Together with
 the matched res_high_po sections before them, these are three attempts. Nominal spread plus mismatch stays
 wider than the 0.2 ns window with this structure, so the miss stands; neither change was kept.
+
+Skew acting through the skew device's charge
+--------------------------------------------
+
+On the schematic cell at tt (offset bench, two samples, outside CI) the skew trip shift is 0.674 of the
+held skew current. SL falls from 0.29 V to about 0.02 V within 0.25 ns of the precharge release, and about
+2.8 fC from the channel of the 0.42/5 skew device flows back into SL against the skew; its DC current also
+follows SL down like a conductance. The same path with a 56 kohm resistor in place of the device gives
+0.910. Attempts on the schematic: SL and SR capacitors of about 100 fF gave 0.727 (cell about 148 um2);
+30 and 70 fF gave no change the search could resolve; a saturated 0.42/2.4 PMOS from VDD with its gate at
+VSS gave 1.055 at tt, 1.104 at ss and 1.044 at ff, with the flagged fraction up from 0.14 to 0.20 and 0.21
+at tt and ff, because the effective skew grows from 3.18 to 5.05 uA. The PMOS source meets the plan on the
+schematic, but it needs an n-well beside the skew switches and a redrawn, re-extracted cell, and its
+larger skew and supply dependence have not been run at sf and fs or in the macro. It has not landed.
+
+Branch share below 0.9, attempts
+--------------------------------
+
+On 40 mismatched schematic cells at tt the trip current less the held difference is 3.95 uA rms, 0.224 of
+sigma, which predicts a share of about 0.935, as measured (0.91 and 0.945). Doubling the precharge PMOS area
+lowered it to 0.150 of sigma, so the precharge PMOS carry most of the rest. Attempts (population, two
+samples, schematic cell, outside CI): precharge PMOS 24/0.3 gave 0.93 and 0.95 at tt, 0.925 and 0.95 at ff
+and 0.94 and 0.955 at ss, with every row held, but the cell grows to about 115 um2 against the 100 um2
+budget and the TRIGP load doubles, which moves t_ov; latch NMOS 12/0.5 gave 0.935 and 0.95 at tt with four
+times the noise estimate and a skew ratio of 0.44; precharge PMOS 12/0.6 gave 0.885 and 0.91 with a
+flagged fraction of 0.36 to 0.41, over its limit. Within the area budget the target stays open.
