@@ -113,7 +113,8 @@ row holds there except t_ov at ff with the passives high (0.524 ns).
 The Python model (`dhomark/model.py`) treats each bit as the sign of the branch difference plus the
 nominal cell's offset, the skew's trip shift and the branches' noise, all in amperes. Each population run
 takes its parameters at 1.8 V, 27 C of its process corner from its own held cells and trip searches, and
-draws 100,000 cells (about 3 ms, against 5 to 7 minutes for the population run itself). Same run:
+draws 100,000 cells for each figure (14 to 50 ms inside the bench in that run, about a ten-thousandth of the 5 to 7
+minutes of one population run). Same run:
 
 | Figure | tt | ss | ff | sf | fs | Limit |
 |---|---|---|---|---|---|---|

@@ -45,7 +45,7 @@ Every output comes straight from a flip-flop. The design holds 51 flip-flops and
 ## ID read
 
 Edge 0 is the rising edge that accepts start, and cycle n is the clock period after edge n. Row r
-takes edges 8r to 8r + 7.
+takes edges 8r + 1 to 8r + 8.
 
 | Edge | Change |
 |---|---|
@@ -65,7 +65,7 @@ for four cycles between two rows, and both skew enables stay low.
 
 With test high at the start edge each row is generated twice, first with the skew left and then
 with the skew right, and the XOR of the two reads is shifted out. A 1 marks a cell that the tester
-masks. Row r takes edges 14r to 14r + 13.
+masks. Row r takes edges 14r + 1 to 14r + 14.
 
 | Edge | Change |
 |---|---|
