@@ -5,6 +5,7 @@ import numpy as np
 
 from .bench import BIAS_CELL, MONITOR, nominal_header, run_batch
 from .rawfile import RawfileError, read_plot
+from .readout import crossings
 
 SWEEP = (20, 1.0, 1e11)    # points a decade, first and last frequency
 BAND_LOW = 1.0             # Hz; slower flicker acts like drift between reads
@@ -108,15 +109,11 @@ def integrate(frequency, density, low, high):
 
 def crossing(time, wave, level, after=0.0, rising=True):
     """First time after `after` that `wave` crosses `level`, interpolated."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    above = wave > level if rising else wave < level
-    candidates = np.flatnonzero(above[1:] & ~above[:-1] & (time[1:] > after)) + 1
-    if candidates.size == 0:
+    times = crossings(time, wave, level, rising)
+    times = times[times > after]
+    if times.size == 0:
         raise NoiseError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} after {after:.4g} s")
-    index = candidates[0]
-    t0, t1, w0, w1 = time[index - 1], time[index], wave[index - 1], wave[index]
-    return float(t0 + (level - w0) * (t1 - t0) / (w1 - w0))
+    return float(times[0])
 
 
 def decision_time(time, trigp, left, right, supply):
