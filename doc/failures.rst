@@ -209,7 +209,8 @@ wider than the 0.2 ns window with this structure, so the miss stands; neither ch
 Skew acting through the skew device's charge
 --------------------------------------------
 
-On the schematic cell at tt (offset bench, two samples, outside CI) the skew trip shift is 0.674 of the
+On the schematic cell at tt (offset bench, two samples, outside CI, scratch copies of commit 2fd20ba)
+the skew trip shift is 0.674 of the
 held skew current. SL falls from 0.29 V to about 0.02 V within 0.25 ns of the precharge release, and about
 2.8 fC from the channel of the 0.42/5 skew device flows back into SL against the skew; its DC current also
 follows SL down like a conductance. The same path with a 56 kohm resistor in place of the device gives
@@ -226,7 +227,7 @@ Branch share below 0.9, attempts
 On 40 mismatched schematic cells at tt the trip current less the held difference is 3.95 uA rms, 0.224 of
 sigma, which predicts a share of about 0.935, as measured (0.91 and 0.945). Doubling the precharge PMOS area
 lowered it to 0.150 of sigma, so the precharge PMOS carry most of the rest. Attempts (population, two
-samples, schematic cell, outside CI): precharge PMOS 24/0.3 gave 0.93 and 0.95 at tt, 0.925 and 0.95 at ff
+samples, schematic cell, outside CI, scratch copies of commit 2fd20ba): precharge PMOS 24/0.3 gave 0.93 and 0.95 at tt, 0.925 and 0.95 at ff
 and 0.94 and 0.955 at ss, with every row held, but the cell grows to about 115 um2 against the 100 um2
 budget and the TRIGP load doubles, which moves t_ov; latch NMOS 12/0.5 gave 0.935 and 0.95 at tt with four
 times the noise estimate and a skew ratio of 0.44; precharge PMOS 12/0.6 gave 0.885 and 0.91 with a

@@ -126,7 +126,8 @@ minutes of one population run). Same run:
 | Bit-error rate of the unmasked bits (estimate) | 0.0005 | 0.0002 | 0.0010 | 0.0105 | 0.00004 | |
 
 The branch-width fault also moves the model: in a population run at tt with the fault applied (`signoff sim`,
-two samples, outside CI) the model's ones fraction fell from 0.4999 to 0 and its offset from -0.0014 to -5.76
+two samples, outside CI, on commit 2375d36, whose population bench and model differ from the ones
+merged here only in comments and error messages) the model's ones fraction fell from 0.4999 to 0 and its offset from -0.0014 to -5.76
 sigma.
 
 The sequencer's self-checking testbench (`benches/logic/`, 12040 checks around a behavioural array whose
