@@ -142,7 +142,8 @@ fault fails the testbench.
 In that run, on eight cores with other jobs on the machine: macro 10.5 to 14.3 minutes a run (cap 25),
 population 5.0 to 7.3 (cap 15), offset 1.4 to 1.7 (cap 10), flow 2.2 (cap 10), logic under a second
 (cap 5), cell_offset about 20 to 30 s (cap 2). The spec group of `dhomark` took 32 minutes. Its two faults took 9.2 minutes and the cell's configuration, with its two faults, 2.3 minutes. The whole
-`.ci/run` took 42.9 minutes on eight cores (42.4 on commit 53e955b).
+`.ci/run` took 42.9 minutes on eight cores (42.4 on commit 53e955b). A rerun on commit 99d868a, with nothing else on the
+machine, took 38.0 minutes and gave the same figure for every row.
 
 ## Use
 
