@@ -156,7 +156,7 @@ def print_model(nominal, parameters, flagged, flips, missed, flip_fraction, deci
     print(f"skew_right_na = {parameters.skew_right * 1e9:.1f}")
     print(f"skew_held_na = {nominal.skew_held * 1e9:.1f}")
     print(f"skew_trip_ratio = {nominal.skew_trip / nominal.skew_held:.3f}")
-    print("# model currents count toward 1: skew left below zero, skew right above")
+    print("# model currents count toward 1; the two skews have opposite signs")
     print(f"model_drift = {drift:.4f}")
     print(f"model_coverage_shortfall = {model.coverage_shortfall(parameters.quiet(), drift):.4f}")
     print(f"# chance that {model.RUN_CELLS} cells at this drift and skew show a coverage under "

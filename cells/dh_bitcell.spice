@@ -32,7 +32,7 @@ XMA1 BL WL VL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.
 XMA2 BLB WL VR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak against the pull-down, low node stays low on a read
 
 * SKEW
-XMSK SK VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 5 uA at the branch voltage, a quarter of sigma
+XMSK SK VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ saturated from VDD, so it holds while SL falls; 3.8 uA at tt, a fifth of sigma
 XMSL SL SKL SK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ switch, small so its charge is small
 XMSR SR SKR SK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ switch, small so its charge is small
 

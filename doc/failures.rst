@@ -217,9 +217,26 @@ follows SL down like a conductance. The same path with a 56 kohm resistor in pla
 0.910. Attempts on the schematic: SL and SR capacitors of about 100 fF gave 0.727 (cell about 148 um2);
 30 and 70 fF gave no change the search could resolve; a saturated 0.42/2.4 PMOS from VDD with its gate at
 VSS gave 1.055 at tt, 1.104 at ss and 1.044 at ff, with the flagged fraction up from 0.14 to 0.20 and 0.21
-at tt and ff, because the effective skew grows from 3.18 to 5.05 uA. The PMOS source meets the plan on the
-schematic, but it needs an n-well beside the skew switches and a redrawn, re-extracted cell, and its
-larger skew and supply dependence have not been run at sf and fs or in the macro. It has not landed.
+at tt and ff, because the effective skew grows from 3.18 to 5.05 uA.
+
+The PMOS source has since landed, drawn along the cell's axis in its own n-well with a butted well tap.
+Its length was chosen on scratch copies of commit a35fc68. On the schematic cell at tt (offset bench, two
+samples) 0.42/3, 0.42/4 and 0.42/5 gave held currents of 3.82, 2.85 and 2.27 uA and ratios of 1.068, 1.088
+and 1.118. On the extracted cell the trip shift exceeds the held current by 0.23 to 0.57 uA at the five
+corners for both 3 and 4 um, about what the charge of the node SK would add as it follows SL down. That
+excess matters most where the held current is smallest, so 0.42/4 gave 1.245 at ss, 1.62 V, 0 C, outside
+the plan's 20%, while 0.42/3 gave 1.077 to 1.181 at the five corners (offset, two samples each). The
+shorter device was kept. Its flagged fraction is 0.17 to 0.20 at tt and ss (population, extracted cell,
+two samples), against 0.11 to 0.15 with 0.42/4 on the schematic, and no flip was missed in either.
+
+Supply pads beside one cross-coupling wire
+------------------------------------------
+
+The first drawing of the skew source reached its supply through pads on the strap to the right of the VR
+wire only. The extracted cell then had 13.8 aF more capacitance to the quiet nets on VR than on VL, and
+``cell_offset`` rose to 0.0027 to 0.0073 at the five corners (two samples, scratch copy of commit a35fc68
+with the 0.42/4 source), from at most 0.0018 before. The pads now sit on both straps that flank the two
+wires, with the source's li bar under both, and the difference is -1.5 aF (0.0006 at tt).
 
 Branch share below 0.9, attempts
 --------------------------------
@@ -232,3 +249,10 @@ and 0.94 and 0.955 at ss, with every row held, but the cell grows to about 115 u
 budget and the TRIGP load doubles, which moves t_ov; latch NMOS 12/0.5 gave 0.935 and 0.95 at tt with four
 times the noise estimate and a skew ratio of 0.44; precharge PMOS 12/0.6 gave 0.885 and 0.91 with a
 flagged fraction of 0.36 to 0.41, over its limit. Within the area budget the target stays open.
+
+A TRIGP driver of twice the width, for a sharper release, gave 0.895 and 0.91 at ff (population, two
+samples, extracted cell with the PMOS skew source, scratch copy of commit a35fc68), no better, and was
+not kept. With the PMOS skew source the cell's device list changed, and with it every mismatch draw of the
+fixed seeds. In the new draw each sample at tt, ss and ff is at 0.90 or above (0.900 and 0.915 at ff),
+while the means over the two samples stay where they were (about 0.925 at tt, 0.935 at ss and 0.9075 at
+ff). The target is met in that run by a margin of one cell in 200 at ff, and no change aimed at it was kept.

@@ -94,7 +94,7 @@ def skew_plot(run, out):
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(ratios, curve, color="0.3", label="model, noise set to zero")
     for row, corner in enumerate(CORNERS):
-        skew = 0.5 * (data["skew_right_na"][row] - data["skew_left_na"][row]) / data["sigma_na"][row]
+        skew = 0.5 * abs(data["skew_right_na"][row] - data["skew_left_na"][row]) / data["sigma_na"][row]
         axes.plot(skew, data["flagged_fraction"][row], "o", label=f"transistors, {corner}")
     axes.set_xlabel("skew trip shift over sigma of the branch difference")
     axes.set_ylabel("flagged fraction")

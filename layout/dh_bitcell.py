@@ -60,6 +60,19 @@ ROW1_BOTTOM, ROW1_TOP = 4.93, 5.35
 CAP_LEFT, CAP_BOTTOM, CAP_SIZE = 0.74, 0.74, 5.0
 ISLAND = (7.13, AXIS - 0.4, 7.47, AXIS + 0.4)
 
+# SKEW SOURCE
+# A long pfet along the axis in its own n-well, drain SK on the left, source and a butted well
+# tap on the right. The source reaches the supply straps that flank the cross-coupling wires
+# through pads on both sides of the ground line, so that VL and VR see the same metal.
+SKEW_LENGTH = 3.0
+SKEW_GATE = (0.99, 0.99 + SKEW_LENGTH)
+SKEW_SOURCE = SKEW_GATE[1] + 0.145
+SKEW_TAP = (SKEW_GATE[1] + 0.31, SKEW_GATE[1] + 0.72)
+SKEW_WELL = (AXIS - 0.45, SKEW_TAP[1] + 0.18)
+SKEW_STRAP_PADS = (AXIS - 0.6, AXIS + 0.6)
+SKEW_GATE_PADS = (AXIS - 0.54, AXIS + 0.54)
+SKEW_GATE_PAD_X = 2.14
+
 
 class Drawing:
     """Boxes of one cell by layer, in um."""
@@ -204,9 +217,11 @@ def vl_half(drawing, variant):
         d.box(LI, x - 0.085, -0.085, x + 0.085, pmos["VDD_A"][0] + 0.145)
 
     # LATCH AND ISOLATION NMOS
-    d.box(NSDM, 0, well_top + 0.215, WIDTH, AXIS - 0.33)
-    d.box(NSDM, 0, AXIS - 0.33, 6.425, AXIS)
-    d.box(PSDM, 6.425, AXIS - 0.33, WIDTH, AXIS)
+    implant_split = AXIS - 0.5
+    d.box(NSDM, 0, well_top + 0.215, WIDTH, implant_split)
+    d.box(PSDM, 0, implant_split, SKEW_TAP[0], AXIS)
+    d.box(NSDM, SKEW_TAP[0], implant_split, SKEW_TAP[1] + 0.125, AXIS)
+    d.box(PSDM, SKEW_TAP[1] + 0.125, implant_split, WIDTH, AXIS)
     nmos_bottom = well_top + 0.34
     nmos, top = region_rows(nmos_bottom, ["VL_C", 0.5, "FL", 0.15, "SL_A"])
     d.box(DIFF, NMOS_LEFT, nmos_bottom, NMOS_RIGHT, top)
@@ -253,7 +268,7 @@ def vl_half(drawing, variant):
         d.box(POLY, x0, row1[0] - 0.13, x1, top)
     bar = (ROW1_TOP + 0.13, ROW1_TOP + 0.28)
     d.box(POLY, columns["gate1"][0], bar[0], VDD_X + 0.15, bar[1])
-    d.box(POLY, VDD_X - 0.15, bar[0], VDD_X + 0.15, AXIS)
+    d.box(POLY, VDD_X - 0.15, bar[0], VDD_X + 0.15, SKEW_PAD[1] + 0.135)
     skew_pad = SKEW_PAD
     d.poly_contact(*skew_pad)
     d.box(POLY, columns["gate0"][0], skew_pad[1] - 0.135, skew_pad[0], skew_pad[1] + 0.135)
@@ -364,13 +379,31 @@ def vl_half(drawing, variant):
 def axis(drawing):
     """The skew device along the axis, the substrate tap and the ground island."""
     d = drawing
-    d.box(DIFF, NMOS_LEFT, AXIS - 0.21, 6.28, AXIS + 0.21)
-    d.box(POLY, 0.99, AXIS - 0.34, 5.99, AXIS + 0.34)
+
+    # SKEW SOURCE
+    d.box(NWELL, 0, SKEW_WELL[0], SKEW_WELL[1], HEIGHT - SKEW_WELL[0])
+    d.box(DIFF, NMOS_LEFT, AXIS - 0.21, SKEW_TAP[0], AXIS + 0.21)
+    d.box(TAP, SKEW_TAP[0], AXIS - 0.21, SKEW_TAP[1], AXIS + 0.21)
+    d.box(POLY, SKEW_GATE[0], AXIS - 0.34, SKEW_GATE[1], AXIS + 0.34)
     d.licon(0.845, AXIS)
     d.centred(LI, 0.845, AXIS, 0.17, 0.33)
-    d.licon(6.135, AXIS)
-    d.centred(LI, 6.135, AXIS, 0.17, 0.33)
-    d.mcon(6.135, AXIS)
+    tap_x = (SKEW_TAP[0] + SKEW_TAP[1]) / 2
+    d.licon(SKEW_SOURCE, AXIS)
+    d.licon(tap_x, AXIS)
+    d.box(LI, min(SKEW_SOURCE, FLANKS[0]) - 0.085, AXIS - 0.165, max(tap_x, FLANKS[1]) + 0.085, AXIS + 0.165)
+    for x in FLANKS:
+        d.box(LI, x - 0.085, SKEW_STRAP_PADS[0] - 0.165, x + 0.085, SKEW_STRAP_PADS[1] + 0.165)
+        for y in SKEW_STRAP_PADS:
+            d.mcon(x, y)
+            d.via1(x, y)
+
+    # The gate is tied to the ground strip of the first branch source through two poly tabs.
+    for pad_y in SKEW_GATE_PADS:
+        d.box(POLY, SKEW_GATE_PAD_X - 0.165, AXIS - 0.34, SKEW_GATE_PAD_X + 0.165, pad_y)
+        d.poly_contact(SKEW_GATE_PAD_X, pad_y)
+        d.box(LI, 1.625, pad_y - 0.085, SKEW_GATE_PAD_X, pad_y + 0.085)
+
+    # SUBSTRATE TAP AND GROUND ISLAND
     d.box(TAP, 6.55, AXIS - 0.205, 6.96, AXIS + 0.205)
     d.licon(6.755, AXIS)
     d.centred(LI, 6.755, AXIS, 0.17, 0.33)
