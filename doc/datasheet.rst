@@ -43,7 +43,7 @@ Summary
      - 1.44 pJ (limit 10)
      - tt, 1.8 V, 27 C, sequencer excluded
    * - Idle current of the macro
-     - 0.135 uA
+     - 0.137 uA
      - ff, 1.98 V, 70 C
    * - Area
      - about 0.027 mm2, estimated
@@ -172,13 +172,13 @@ sized, and its mask is stored with the chip.
    their values, so it may be stored in the clear.
 
 In the field the node reads the ID with test low at any supply and temperature of the range and keeps
-only the bits whose mask bit is 0. With about 12 to 15% of the cells flagged, about 55 bits remain.
+only the bits whose mask bit is 0. With about 17 to 21% of the cells flagged, about 51 to 53 bits remain.
 
 Characteristics
 ---------------
 
 Every figure below comes from one run: ``.ci/run`` in a clean clone with an empty HOME on commit
-2fd20ba, which runs ``signoff run`` whole on both configurations, five corners (tt 1.8 V 27 C, ss 1.62 V
+072aa5e, which runs ``signoff run`` whole on both configurations, five corners (tt 1.8 V 27 C, ss 1.62 V
 0 C, ff 1.98 V 70 C, sf 1.62 V 70 C, fs 1.98 V 0 C, passives following the process) and two fixed-seed
 mismatch samples of 200 cells a corner. In the Src column, E is the extracted bit cell (Magic,
 capacitance only) with the schematic periphery and its wire outside the array, and M is the Python
@@ -187,6 +187,10 @@ sequencer's RTL in Icarus, and flow is the stock OpenROAD flow on sky130_fd_sc_h
 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty. The stability and coverage figures rest on the
 kit's mismatch model, which varies the threshold alone. Silicon also has current-factor mismatch, which
 these runs do not hold.
+
+The macro holds no feedback amplifier and no self-biased block. The column amplifiers and the bit cells are
+clocked latches, the output latch is a set-reset latch, the skew source has its gate on VSS, and the other
+blocks are switches and inverters, so no stability or start-up figure applies.
 
 .. list-table::
    :header-rows: 1
@@ -204,11 +208,11 @@ these runs do not hold.
    * - Fraction of ones, mean of 2 samples
      - E
      - 0.42 to 0.58
-     - 0.5025
-     - 0.4925
-     - 0.500
-     - 0.5075
-     - 0.4875
+     - 0.5175
+     - 0.5125
+     - 0.5175
+     - 0.520
+     - 0.515
      - met
    * - Layout offset, cell with its drivers, worse of 2 (trip current over sigma)
      - E
@@ -222,25 +226,25 @@ these runs do not hold.
    * - Layout offset, extracted cell alone, worse of 2
      - E
      - at most 0.10
+     - 0.0014
+     - 0.0008
+     - 0.0021
      - 0.0012
-     - 0.0007
-     - 0.0018
-     - 0.0011
-     - 0.0012
+     - 0.0015
      - met
    * - Stability: share of cells that flip at a supply or temperature corner, mean of 2
      - E
      - at most 0.10
-     - 0.030
-     - 0.0075
-     - 0.035
+     - 0.0225
+     - 0.010
+     - 0.0225
      - 0.065
-     - 0.015
+     - 0.0125
      - met
    * - Test-mode coverage, pooled over the five corners
      - E
      - at least 0.90
-     - 0.984 (61 flips, 1 missed)
+     - 1.000 (53 flips, 0 missed)
      -
      -
      -
@@ -276,29 +280,29 @@ these runs do not hold.
    * - Flagged fraction, mean of 2 (stretch)
      - E
      - at most 0.25
-     - 0.118
-     - 0.133
-     - 0.123
-     - 0.150
-     - 0.138
+     - 0.180
+     - 0.190
+     - 0.195
+     - 0.185
+     - 0.205
      - met
    * - Flagged fraction, noise set to zero, mean of 2
      - M
      -
-     - 0.120
-     - 0.121
-     - 0.126
-     - 0.142
-     - 0.117
+     - 0.176
+     - 0.162
+     - 0.190
+     - 0.166
+     - 0.184
      -
    * - Model less transistors, flagged fraction, mean of 2
      - M
      - within 0.06
-     - 0.002
-     - -0.012
-     - 0.004
-     - -0.008
-     - -0.020
+     - -0.005
+     - -0.028
+     - -0.005
+     - -0.019
+     - -0.022
      - met
    * - Uniqueness over 1000 model chips (stretch)
      - M
@@ -312,26 +316,26 @@ these runs do not hold.
    * - Branches' noise, uA rms (estimate)
      - M
      -
-     - 1.00
-     - 0.83
-     - 1.20
-     - 2.07
-     - 0.73
+     - 1.01
+     - 0.84
+     - 1.22
+     - 2.09
+     - 0.74
      -
    * - Flagged fraction with noise (estimate)
      - M
      -
-     - 0.120
-     - 0.121
-     - 0.126
-     - 0.142
-     - 0.117
+     - 0.176
+     - 0.162
+     - 0.190
+     - 0.165
+     - 0.183
      -
    * - Bit-error rate before masking (estimate)
      - M
      -
      - 0.017
-     - 0.015
+     - 0.014
      - 0.020
      - 0.038
      - 0.011
@@ -339,20 +343,20 @@ these runs do not hold.
    * - Bit-error rate of the unmasked bits (estimate)
      - M
      -
-     - 0.0005
-     - 0.0002
-     - 0.0010
-     - 0.0105
-     - 0.00004
+     - 0.000005
+     - none drawn
+     - 0.00003
+     - 0.0074
+     - none drawn
      -
    * - Idle current before the first start, uA
      - E
      -
-     - 0.0034
-     - 0.0026
-     - 0.135
-     - 0.011
-     - 0.0039
+     - 0.0036
+     - 0.0028
+     - 0.137
+     - 0.013
+     - 0.0041
      -
    * - Peak supply current, mA
      - E
@@ -402,14 +406,15 @@ these runs do not hold.
 
 Noise figures are estimates: ngspice has no periodic noise analysis and its devices are silent in
 transient, so the branches' noise is taken from .noise on the nominal cell in the generation state at
-1.8 V, 27 C and integrated over the latch's decision band. At sf the estimate is twice that of the other corners (2.07 uA,
-about 12% of sigma), and about 1% of the unmasked bits would read wrong in one read. A system that
+1.8 V, 27 C and integrated over the latch's decision band. At sf the estimate is twice that of the other corners (2.09 uA,
+about 12% of sigma), and about 0.7% of the unmasked bits would read wrong in one read. A system that
 must match the ID exactly should read it more than once and take each bit's majority, or compare the
 ID with a small Hamming-distance tolerance.
 
-The test-mode coverage is pooled from few flips, so its 95% Wilson interval is given with it: 0.984 from 61 flips with 1 missed, interval 0.913 to 0.997.
+The test-mode coverage is pooled from few flips, so its 95% Wilson interval is given with it: 1.000 from
+53 flips with none missed, interval 0.932 to 1.000.
 The model, with its supply and temperature drift fitted to each run's flip fraction, gives the chance
-that a run of 400 cells shows a coverage under 90% as 0 in nine of the ten runs and 0.045 in one sample at sf.
+that a run of 400 cells shows a coverage under 90% as 0 in nine of the ten runs and 0.004 in one sample at sf.
 
 Area
 ----

@@ -151,9 +151,11 @@ corners, two samples, extracted bit cell) unless a row names another run.
      - Skew trip shift 0.64 to 0.76 of the held skew current and branch share 0.83 to 0.93 on the schematic
        cell, against the plan's 20% and 0.9.
      - costs margin on model agreement
-     - Both re-measured on the extracted cell. The model takes the skew as the measured trip shift.
-     - ``offset`` prints ``skew_ratio`` (0.576 to 0.646 on the extracted cell) and ``population`` ``agreement``
-       (0.88 to 0.95). Both stay on the pending list.
+     - Both re-measured on the extracted cell (0.576 to 0.646 and 0.88 to 0.95). The skew device is now a
+       saturated 0.42/3 PMOS from VDD, whose current holds while SL falls. The model takes the skew as the
+       measured trip shift.
+     - ``offset`` prints ``skew_ratio``: 1.077 to 1.181, and ``population`` ``agreement``: 0.90 to 0.945
+       at tt, ss and ff (``.ci/run`` on commit 072aa5e). Both meet the plan.
    * - L1
      - Tiling by abutment put ring cells on the core's lines while the schematic tied every dummy to the
        rails.

@@ -236,7 +236,9 @@ The first drawing of the skew source reached its supply through pads on the stra
 wire only. The extracted cell then had 13.8 aF more capacitance to the quiet nets on VR than on VL, and
 ``cell_offset`` rose to 0.0027 to 0.0073 at the five corners (two samples, scratch copy of commit a35fc68
 with the 0.42/4 source), from at most 0.0018 before. The pads now sit on both straps that flank the two
-wires, with the source's li bar under both, and the difference is -1.5 aF (0.0006 at tt).
+wires, with the source's li bar under both. The difference was then -1.5 aF with the 0.42/4 source (0.0006
+at tt) and is -3.7 aF with the 0.42/3 source that landed (at most 0.0021 over the five corners, ``.ci/run``
+on commit 072aa5e).
 
 Branch share below 0.9, attempts
 --------------------------------
@@ -256,3 +258,15 @@ not kept. With the PMOS skew source the cell's device list changed, and with it 
 fixed seeds. In the new draw each sample at tt, ss and ff is at 0.90 or above (0.900 and 0.915 at ff),
 while the means over the two samples stay where they were (about 0.925 at tt, 0.935 at ss and 0.9075 at
 ff). The target is met in that run by a margin of one cell in 200 at ff, and no change aimed at it was kept.
+
+Unit slope over 1.1 in one sample
+---------------------------------
+
+In the run on commit 072aa5e the offset bench's calibration gave a slope of 1.129 in the second sample at
+sf and 1.01 to 1.09 elsewhere, against the plan's 0.9 to 1.1 (before, with the NMOS skew device and other
+mismatch draws, 0.94 to 1.06). The second sample is the higher of the two at every corner, by 0.02 to 0.05,
+so the 16 cells of that draw carry it. On a scratch copy of that commit the same calibration on 48 cells
+gave 0.967 and 1.017 at sf and 0.955 and 0.990 at tt (offset, two samples), so the method's slope sits near 1
+and the miss is the spread of a 16-cell fit, about 0.06. At the four crossings (``make crossings`` on the
+same commit) the slope was 1.038 to 1.105, again highest in the second sample. The bench was left at 16
+cells, and the figure is on the pending list.
