@@ -373,10 +373,10 @@ def vl_half(drawing, variant):
             d.centred(VIA3, CAP_LEFT + offset + 0.4 * i, CAP_BOTTOM + offset + 0.4 * j, 0.2)
 
     return dict(pmos=pmos, nmos=nmos, stem_drain=stem_drain, trigp_pad=trigp_pad, trign_pad=trign_pad,
-                gate_pad=gate_pad, row1_y=row1_y, vl_access=vl_access)
+                gate_pad=gate_pad, row1_y=row1_y, vl_access=vl_access, ground_strip_x=columns["VSS1"])
 
 
-def axis(drawing):
+def axis(drawing, vl_half):
     """The skew device along the axis, the substrate tap and the ground island."""
     d = drawing
 
@@ -401,7 +401,7 @@ def axis(drawing):
     for pad_y in SKEW_GATE_PADS:
         d.box(POLY, SKEW_GATE_PAD_X - 0.165, AXIS - 0.34, SKEW_GATE_PAD_X + 0.165, pad_y)
         d.poly_contact(SKEW_GATE_PAD_X, pad_y)
-        d.box(LI, 1.625, pad_y - 0.085, SKEW_GATE_PAD_X, pad_y + 0.085)
+        d.box(LI, vl_half["ground_strip_x"] - 0.085, pad_y - 0.085, SKEW_GATE_PAD_X, pad_y + 0.085)
 
     # SUBSTRATE TAP AND GROUND ISLAND
     d.box(TAP, 6.55, AXIS - 0.205, 6.96, AXIS + 0.205)
@@ -479,7 +479,7 @@ def make_cell(layout, variant="core"):
     found = vl_half(half, variant)
     drawing = Drawing()
     drawing.shapes = half.shapes + half.mirrored().shapes
-    axis(drawing)
+    axis(drawing, found)
     cross_coupling(drawing, found)
     track_ties(drawing, variant)
     if variant == "core":
