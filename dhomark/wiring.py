@@ -8,17 +8,24 @@ CELL_HEIGHT = 13.4         # um
 ROWS = COLUMNS = 8
 RING = 1                   # ring cells at each end of a line
 
+# FLOORPLAN
+# The trigger driver abuts the array's bottom edge and the word-line driver sits below it, so WL is
+# strapped over the trigger driver and TRIG over the word-line driver. The column slices abut the
+# left edge and the skew drivers the right edge, on the skew lines' live ends.
+TRIGGER_DRIVER_HEIGHT = 61.67  # um, drawn dh_trigdrv
+WORD_DRIVER_HEIGHT = 4.95      # um, drawn dh_wldrv
+
 # ESTIMATES
-WIRE = 0.1                 # fF per um of metal outside the cells
+# The decks simulate the core without its ring, so the ring's metal and the straps between leaves
+# are held by no extracted netlist. Extraction is capacitance only, so every line's resistance is
+# estimated as well.
+WIRE = 0.1                 # fF per um of metal outside the extracted leaves
 RESISTANCE = 0.9           # ohm per um, minimum-width metal1 or metal2
-DRIVER_TAIL = 10.0         # um from the array edge to the row drivers
-BITLINE_TAIL = 20.0        # um from the array edge to the column circuits
-SKEW_TAIL = 20.0           # um from the array edge to the skew drivers
 
 
 @dataclass
 class Line:
-    """Wire of one line outside the extracted cells, and the resistance of its whole length."""
+    """Wire of one line outside the extracted leaves, and the resistance of its whole length."""
     outside_um: float
     total_um: float
 
@@ -31,25 +38,37 @@ class Line:
         return RESISTANCE * self.total_um
 
 
-def row_line():
-    """TRIGN, TRIGP or WL of one row: through a ring cell at each end of the column of cells."""
-    ring = 2 * RING * CELL_HEIGHT
-    return Line(DRIVER_TAIL + ring, DRIVER_TAIL + ring + COLUMNS * CELL_HEIGHT)
+def row_line(strap_um=0.0):
+    """TRIGN, TRIGP or WL of one row: through a ring cell at each end, after a strap from its driver."""
+    outside = strap_um + 2 * RING * CELL_HEIGHT
+    return Line(outside, outside + COLUMNS * CELL_HEIGHT)
+
+
+def trigger_line():
+    return row_line()
+
+
+def word_line():
+    return row_line(TRIGGER_DRIVER_HEIGHT)
+
+
+def trigger_input():
+    """TRIG from the macro's edge over the word-line driver to the trigger driver."""
+    return Line(WORD_DRIVER_HEIGHT, WORD_DRIVER_HEIGHT)
 
 
 def bitline():
     ring = 2 * RING * CELL_WIDTH
-    return Line(BITLINE_TAIL + ring, BITLINE_TAIL + ring + ROWS * CELL_WIDTH)
+    return Line(ring, ring + ROWS * CELL_WIDTH)
 
 
 def skew_line():
-    """SKL or SKR: the ring cells of all eight bit rows and the strap that joins them."""
+    """SKL or SKR: the ring cells of all eight bit rows and the strap that joins them.
+
+    The resistance runs from the driver on the right edge along the first bit row, up the strap
+    and back along the farthest bit row.
+    """
     strap = COLUMNS * CELL_HEIGHT
     ring = COLUMNS * 2 * RING * CELL_WIDTH
-    return Line(SKEW_TAIL + strap + ring, SKEW_TAIL + strap + RING * CELL_WIDTH + ROWS * CELL_WIDTH)
-
-
-def periphery_line():
-    """BLPRE_N or SAE along the column circuits, one bitline pitch a column."""
-    length = COLUMNS * CELL_HEIGHT
-    return Line(length, length)
+    across = (ROWS + 2 * RING) * CELL_WIDTH
+    return Line(strap + ring, 2 * across + strap)
