@@ -11,7 +11,7 @@ from dhomark.readout import (charge, crossings, edge_delays, idle_current, last_
                              lowest_high, low_node_peak, pulse, shifted_bits, single_crossing, split_at, word)
 
 ROWS = COLUMNS = 8
-TSTOP = 98e-6
+TSTOP = 93e-6
 BEFORE_READ = 50e-9        # cell state is taken this long before the word line rises
 READ_GUARD = 250e-9        # a quarter cycle around WL_EN, far beyond the word-line driver's delay
 
@@ -96,7 +96,7 @@ def main():
     overlaps, fall_leads = np.concatenate(overlaps), np.concatenate(fall_leads)
 
     # READ MARGINS OVER EVERY WORD-LINE PULSE
-    strobe = vector("v(xm.sae_far)")
+    strobe = vector("v(sae)")
     splits, low_nodes, q_levels = [], [], []
     for row in range(ROWS):
         rises = crossings(time, vector(f"v(wl_en{row})"), threshold)
@@ -148,6 +148,7 @@ def main():
     print(f"id_high = {word(identity[32:])}")
     print(f"ones = {int(identity.sum())}")
     print(f"mask_ones = {int(mask.sum())}")
+    print(f"mask_row0 = {word(mask)}")
     print(f"row0_shifted = {word(identity[:COLUMNS])}")
     print(f"row0_q_latched = {word(latched_row0)}")
 

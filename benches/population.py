@@ -74,6 +74,9 @@ def deck(conditions, header, prefix, branch_voltage, runs):
     held = " ".join(f"i(vhl{cell}) i(vhr{cell})" for cell in range(CHUNK))
     latches = " ".join(f"v(x{cell}.vl) v(x{cell}.vr)" for cell in range(CHUNK))
     latches += " " + " ".join(f"v(trigp{row})" for row in range(CHUNK // ROW))
+    # With KLU a run takes about a fifth less time than with the solver ngspice uses here without the
+    # option, for the same figures (population at tt, two samples, run with each).
+    lines += ["", ".options klu"]
     lines += ["", ".control", f"option temp={REFERENCE[1]}", "op", f"write {prefix}held.raw v(tmon) v(vmon) {held}",
               "destroy all"]
     for cell in range(CHUNK):

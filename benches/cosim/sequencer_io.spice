@@ -1,7 +1,8 @@
 * CLOCK AND CONTROL SOURCES
 * t_start1 and t_start2 come from the deck. Reset is asserted by a falling edge at 100 ns
-* because the Verilog sees no event for a level that stands from t = 0.
-.param t_reset=2.25u
+* because the Verilog sees no event for a level that stands from t = 0, and released before the
+* first clock edge.
+.param t_reset=0.25u
 
 Vclk clk_source 0 PULSE(0 {vlogic} 1u 2n 2n 498n 1u)
 Rclk clk_source clk 1k

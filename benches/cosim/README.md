@@ -13,7 +13,7 @@ includes it at top level after the kit's models and the standard cells:
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vlogic=1.8
-.param t_start1=5.25u t_start2=80.25u
+.param t_start1=0.5u t_start2=71.25u
 Vvlogic vlogic 0 {vlogic}
 .include benches/cosim/sequencer_io.spice
 ```
@@ -23,7 +23,7 @@ Vvlogic vlogic 0 {vlogic}
 | Node | Direction | Function |
 |---|---|---|
 | clk | from the fragment | 1 MHz pulse source through 1 kohm, 2 ns edges, rising at every whole microsecond from 1 us |
-| rst_n | from the fragment | falls at 100 ns, rises at 2.25 us |
+| rst_n | from the fragment | falls at 100 ns, rises at 0.25 us, before the first clock edge (the reset is asynchronous) |
 | start | from the fragment | 1 us pulses from t_start1 and t_start2 |
 | test | from the fragment | rises at t_start2 - 0.5 us and stays high |
 | q0 to q7 | to the sequencer | column outputs of the macro, each loaded by a flip-flop D input |
@@ -42,9 +42,9 @@ from the node vlogic.
 - A missing vvp file only gives the warnings "Unable to open input file" and "mismatched
   XSPICE/co-simulator input counts", and the run goes on with every output low. A bench must fail on
   either message.
-- t_start1 and t_start2 should lie a quarter period after a rising clock edge (5.25u and 80.25u),
-  so that exactly one rising edge sees each pulse. t_start2 must be at least 1.5 us after t_start1
-  to keep the PWL times in order. A deck without a mask read puts t_start2 beyond tstop.
-- With the example times the ID read starts at the edge at 6 us and ends at 75 us, and the mask read
-  starts at 81 us and ends at 200 us.
+- t_start1 and t_start2 should lie clear of a rising clock edge (0.5u and 71.25u in the macro deck),
+  so that exactly one rising edge sees each 1 us pulse. t_start2 must be at least 1.5 us after
+  t_start1 to keep the PWL times in order. A deck without a mask read puts t_start2 beyond tstop.
+- With the macro deck's times the ID read starts at the edge at 1 us and BUSY falls at 70 us; the
+  mask read starts at the edge at 72 us.
 - An unknown sequencer output shows as vlogic/2 on its bridge, ahead of the buffer.
