@@ -99,6 +99,11 @@ Xdrv_sae sae_in 0 0 vlogic vlogic sae sky130_fd_sc_hd__buf_2
 * Q LOAD
 Xload_q 0 q 0 0 vlogic vlogic q_load sky130_fd_sc_hd__dfxtp_1
 
+* ACCURACY
+* The tolerance of row_read, whose default steps were too coarse across the trigger's edges. Here
+* the default gave a smallest bitline split about 0.035 V lower at ss and sf.
+.options reltol=1e-4
+
 .control
 save v(tmon) v(vmon) v(bl) v(blb) v(q) v(sae) v(blpre_n)
 save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)

@@ -28,13 +28,13 @@ XWD wl_en wl_drv vdd 0 dh_wldrv
 
 * ROW LINES
 * Stated estimates of what no extracted leaf holds. The word line reaches the array through a
-* metal2 strap over the trigger driver, 60 um at 0.9 ohm and 0.1 fF per um. Each line's metal2 in
+* metal2 strap over the trigger driver, 61.67 um at 0.9 ohm and 0.1 fF per um. Each line's metal2 in
 * the array has 0.9 ohm per um in series, 18.1 ohm from the array's edge to the first cell (the
 * ring cell and half a cell) and 12.06 ohm from cell to cell, since the extraction holds
 * capacitance only. The ring cells at both ends add 1.34 fF of metal2 each.
-RWS wl_drv wl 54
-CWSA wl_drv 0 3f
-CWSB wl 0 3f
+RWS wl_drv wl 55.5
+CWSA wl_drv 0 3.08f
+CWSB wl 0 3.08f
 CNR0 trign 0 1.34f
 CPR0 trigp 0 1.34f
 CWR0 wl 0 1.34f
@@ -118,6 +118,12 @@ CBLB4 blb4 0 30f
 CBLB5 blb5 0 30f
 CBLB6 blb6 0 30f
 CBLB7 blb7 0 30f
+
+* ACCURACY
+* With the default tolerance the solver stepped 0.3 to 0.4 ns across the trigger's edges, which moved
+* t_ov by up to 0.16 ns and let cells decide on a single step. At this tolerance t_ov agrees within
+* 10 ps with a run whose steps were held to 25 ps by breakpoints.
+.options reltol=1e-4
 
 .control
 save v(tmon) v(vmon) v(trig) v(wl_en) v(skl) v(skr) v(trign7) v(trigp7) v(wl7)
