@@ -18,7 +18,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "crossings/dhomark_crossings.toml"
 # Built inputs and the scripts that make them; the script's committed state stands for the file.
-BUILT = {"build/gds/dh_bitcell.gds": "layout/dh_bitcell.py"}
+LEAVES = ["dh_bitcell", "dh_trigdrv", "dh_wldrv", "dh_skewdrv", "dh_blpre", "dh_colsa", "dh_outlatch"]
+BUILT = {f"build/gds/{leaf}.gds": f"layout/{leaf}.py" for leaf in LEAVES}
 # The bench scripts that the configuration runs, with the helpers they import.
 SCRIPTS = ["benches", "dhomark", "levels", "cells", "rtl", CONFIG]
 
@@ -83,7 +84,8 @@ def main():
         "  ss_rc_low (ss, 1.62 V, 0 C, res and cap low), ff_rc_high (ff, 1.98 V, 70 C, res and cap high);",
         "  two mismatch samples each",
         "- Benches: cell_offset (the extracted bit cell alone), offset (cell with its trigger and skew",
-        "  drivers), macro (every block, the extracted cell in the array)",
+        "  drivers), row_read and column_read (each drawn slice alone with extracted cells), macro (every",
+        "  block, every leaf extracted)",
         "",
         "## Rows",
         "",
