@@ -40,13 +40,13 @@ Summary
      - 119 clock cycles
      -
    * - Energy per bit, generation and readout
-     - 1.44 pJ (limit 10)
+     - 1.60 pJ (limit 10)
      - tt, 1.8 V, 27 C, sequencer excluded
    * - Idle current of the macro
-     - 0.137 uA
+     - 0.135 uA
      - ff, 1.98 V, 70 C
    * - Area
-     - about 0.027 mm2, estimated
+     - about 0.024 mm2, estimated
      - see Area
 
 Pins
@@ -178,11 +178,12 @@ Characteristics
 ---------------
 
 Every figure below comes from one run: ``.ci/run`` in a clean clone with an empty HOME on commit
-072aa5e, which runs ``signoff run`` whole on both configurations, five corners (tt 1.8 V 27 C, ss 1.62 V
+5cd6861, which runs ``signoff run`` whole on the three configurations, five corners (tt 1.8 V 27 C, ss 1.62 V
 0 C, ff 1.98 V 70 C, sf 1.62 V 70 C, fs 1.98 V 0 C, passives following the process) and two fixed-seed
-mismatch samples of 200 cells a corner. In the Src column, E is the extracted bit cell (Magic,
-capacitance only) with the schematic periphery and its wire outside the array, and M is the Python
-model with its parameters from the same run at 1.8 V, 27 C of each process corner. RTL is the
+mismatch samples of 200 cells a corner. In the Src column, E is the extracted layout of every leaf
+(Magic, capacitance only: the bit cell and the six periphery leaves) with the stated wire that no leaf
+holds, and M is the Python model with its parameters from the same run at 1.8 V, 27 C of each process
+corner. RTL is the
 sequencer's RTL in Icarus, and flow is the stock OpenROAD flow on sky130_fd_sc_hd with the slow (ss,
 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty. The stability and coverage figures rest on the
 kit's mismatch model, which varies the threshold alone. Silicon also has current-factor mismatch, which
@@ -210,9 +211,9 @@ blocks are switches and inverters, so no stability or start-up figure applies.
      - 0.42 to 0.58
      - 0.5175
      - 0.5125
-     - 0.5175
-     - 0.520
      - 0.515
+     - 0.5225
+     - 0.5125
      - met
    * - Layout offset, cell with its drivers, worse of 2 (trip current over sigma)
      - E
@@ -235,16 +236,16 @@ blocks are switches and inverters, so no stability or start-up figure applies.
    * - Stability: share of cells that flip at a supply or temperature corner, mean of 2
      - E
      - at most 0.10
+     - 0.025
+     - 0.0075
      - 0.0225
-     - 0.010
-     - 0.0225
-     - 0.065
+     - 0.070
      - 0.0125
      - met
    * - Test-mode coverage, pooled over the five corners
      - E
      - at least 0.90
-     - 1.000 (53 flips, 0 missed)
+     - 1.000 (55 flips, 0 missed)
      -
      -
      -
@@ -268,41 +269,59 @@ blocks are switches and inverters, so no stability or start-up figure applies.
      - 8
      - 8
      - met
+   * - Column slice alone: reads whose Q equals the cell
+     - E
+     - 8
+     - 8
+     - 8
+     - 8
+     - 8
+     - 8
+     - met
+   * - Row slice alone: bitline signs equal to the cells, skew left and right
+     - E
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+     - met
    * - Energy per bit, generation and readout, pJ
      - E
      - at most 10 at tt
-     - 1.44
-     - 1.06
-     - 3.00
-     - 1.16
-     - 1.75
+     - 1.60
+     - 1.19
+     - 3.22
+     - 1.29
+     - 1.92
      - met at tt
    * - Flagged fraction, mean of 2 (stretch)
      - E
      - at most 0.25
-     - 0.180
-     - 0.190
+     - 0.1825
+     - 0.1875
      - 0.195
-     - 0.185
-     - 0.205
+     - 0.1825
+     - 0.2075
      - met
    * - Flagged fraction, noise set to zero, mean of 2
      - M
      -
-     - 0.176
-     - 0.162
-     - 0.190
-     - 0.166
-     - 0.184
+     - 0.173
+     - 0.158
+     - 0.188
+     - 0.164
+     - 0.182
      -
    * - Model less transistors, flagged fraction, mean of 2
      - M
      - within 0.06
-     - -0.005
-     - -0.028
-     - -0.005
-     - -0.019
-     - -0.022
+     - -0.010
+     - -0.030
+     - -0.007
+     - -0.018
+     - -0.026
      - met
    * - Uniqueness over 1000 model chips (stretch)
      - M
@@ -316,7 +335,7 @@ blocks are switches and inverters, so no stability or start-up figure applies.
    * - Branches' noise, uA rms (estimate)
      - M
      -
-     - 1.01
+     - 1.02
      - 0.84
      - 1.22
      - 2.09
@@ -325,17 +344,17 @@ blocks are switches and inverters, so no stability or start-up figure applies.
    * - Flagged fraction with noise (estimate)
      - M
      -
-     - 0.176
-     - 0.162
-     - 0.190
-     - 0.165
-     - 0.183
+     - 0.173
+     - 0.158
+     - 0.188
+     - 0.164
+     - 0.182
      -
    * - Bit-error rate before masking (estimate)
      - M
      -
      - 0.017
-     - 0.014
+     - 0.015
      - 0.020
      - 0.038
      - 0.011
@@ -344,28 +363,28 @@ blocks are switches and inverters, so no stability or start-up figure applies.
      - M
      -
      - 0.000005
-     - none drawn
-     - 0.00003
-     - 0.0074
+     - 0.000005
+     - 0.00004
+     - 0.0076
      - none drawn
      -
-   * - Idle current before the first start, uA
+   * - Idle current between two reads, uA
      - E
      -
      - 0.0036
      - 0.0028
-     - 0.137
+     - 0.135
      - 0.013
      - 0.0041
      -
    * - Peak supply current, mA
      - E
      -
-     - 10.5
+     - 10.4
      - 7.0
-     - 13.6
-     - 7.8
-     - 13.3
+     - 13.5
+     - 7.7
+     - 13.2
      -
    * - Sequencer: failures of its self-checking testbench
      - RTL
@@ -404,20 +423,30 @@ blocks are switches and inverters, so no stability or start-up figure applies.
      -
      - met
 
+The ones fraction of any 400 cells spreads by about 0.025 (one sigma) around that of the process, so
+another draw of the mismatch can land a few points away. Another seed gave 0.445 to 0.465 at tt, ss
+and sf, 0.05 to 0.07 below the figures above (two to three sigma) and inside the limit of 0.42 to 0.58.
+
 Noise figures are estimates: ngspice has no periodic noise analysis and its devices are silent in
 transient, so the branches' noise is taken from .noise on the nominal cell in the generation state at
 1.8 V, 27 C and integrated over the latch's decision band. At sf the estimate is twice that of the other corners (2.09 uA,
-about 12% of sigma), and about 0.7% of the unmasked bits would read wrong in one read. A system that
+about 12% of sigma), and about 0.8% of the unmasked bits would read wrong in one read. A system that
 must match the ID exactly should read it more than once and take each bit's majority, or compare the
 ID with a small Hamming-distance tolerance.
 
 The test-mode coverage is pooled from few flips, so its 95% Wilson interval is given with it: 1.000 from
-53 flips with none missed, interval 0.932 to 1.000.
+55 flips with none missed, interval 0.935 to 1.000.
 The model, with its supply and temperature drift fitted to each run's flip fraction, gives the chance
 that a run of 400 cells shows a coverage under 90% as 0 in nine of the ten runs and 0.004 in one sample at sf.
 
 Area
 ----
+
+Every leaf is drawn at the array's pitch. The row slice (a trigger driver over a word-line driver)
+meets one 7.3 um tiling column of the array's row-line edge, the column slice (output latch, amplifier
+and precharge, from the outside in) one 13.4 um tiling row of its bitline edge, and the two skew
+drivers sit on the opposite bitline edge, where nothing else abuts. The slices are not assembled into
+the macro yet, so its area is the bounding box of these parts placed by abutment.
 
 .. list-table::
    :header-rows: 1
@@ -432,21 +461,31 @@ Area
    * - Array, 8 x 8 with its dummy ring
      - 9838 um2 (73 x 134 um)
      - drawn, DRC and LVS clean
+   * - Row slice, dh_trigdrv over dh_wldrv
+     - 486 um2 (7.3 x 66.62 um), eight of them
+     - drawn, each leaf DRC and LVS clean
+   * - Column slice, dh_outlatch, dh_colsa and dh_blpre
+     - 143 um2 (10.7 x 13.4 um), eight of them
+     - drawn, each leaf DRC and LVS clean
+   * - Skew driver, dh_skewdrv
+     - 52.9 um2 (7.9 x 6.7 um), two of them
+     - drawn, DRC and LVS clean
+   * - Array, slices and skew drivers
+     - 18,380 um2 (91.6 x 200.6 um)
+     - bounding box of the drawn parts placed by abutment
    * - Sequencer
      - 6026 um2 core, 302 cells
      - stock OpenROAD flow on sky130_fd_sc_hd, routed
-   * - Periphery: 8 trigger drivers, 8 word-line drivers, 2 skew drivers, 8 columns
-     - about 11000 um2, estimated
-     - not drawn; the devices' drawn area, W x (L + 0.6 um), times four for wiring and spacing
    * - Macro
-     - about 0.027 mm2, estimated
-     - the sum of the above; the plan's budget is 0.025 mm2
+     - about 0.024 mm2, estimated
+     - the sum of the two above; the plan's budget is 0.025 mm2
 
 Plots
 -----
 
-The PNGs in this folder are generated by ``doc/plots.py`` (``make plots``) from the run above, and the
-layout plot by ``layout/plot_layout.py`` from the GDS.
+The PNGs in this folder are generated by ``make plots``: the curves by ``doc/plots.py`` from the run
+above, and the layouts by ``layout/plot_layout.py`` from the GDS (the slices first placed by
+``layout/slices.py``).
 
 .. image:: population.png
 
@@ -464,5 +503,16 @@ Energy per bit and idle current at each corner.
 
 .. image:: dh_bitcell_layout.png
 
-The bit cell's layout (devices, local interconnect, metal1 and metal2 and the capacitors; the metal4
-ground plane is hidden).
+The bit cell's layout (devices, local interconnect, metal1 and metal2, and the capacitors' top plates
+outlined; the metal4 ground plane is hidden).
+
+.. image:: dh_column_slice.png
+
+The column slice, from the left: output latch, column amplifier with its input pair and latch
+mirrored about the slice's axis, and precharge. The array abuts on the right.
+
+.. image:: dh_row_slice.png
+
+The row slice turned a quarter clockwise, so that the array would abut on the right: the word-line
+driver, then the trigger driver with its TRIGN and TRIGP chains side by side and its three res_high_po
+sections laid side by side in one direction.

@@ -191,3 +191,86 @@ corners, two samples, extracted bit cell) unless a row names another run.
        and 129.6 ohm on a row line, 3.46 fF and 83.7 ohm on a bitline, 24.4 fF and 173.6 ohm on a skew
        line. The cell budget is 100 um2.
      - ``macro`` figures on the extracted cell; the cell is 7.3 x 13.4 um (97.8 um2 pitch).
+
+Review of the built specification and of the next steps
+-------------------------------------------------------
+
+The built specification was reviewed on commit c6c0f97 (its clean-clone CI run, netlists, waveforms,
+ngspice's rusage of the macro deck and held-out reruns with another seed), and the plan's next steps
+were read by a fresh reviewer. The rows below are the findings that the drawn periphery answers. R9
+and M4 (the ID in use, its noise split, vote read and repeated screen) and R11 and M1 (the macro drawn
+whole, its LEF and its two netlist views) belong to the next steps and stay open; dh_macro stands on
+the pending list. Figures come from ``.ci/run`` in a clean clone with an empty HOME on commit
+5cd6861 (three configurations, five corners, two samples, every leaf extracted) unless a row
+names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - CI took 35.8 minutes and 176 CPU-minutes, over the 30-minute aim. The macro deck was 58% of it,
+       and the bitline fault reran two macro runs.
+     - costs time
+     - The bitline fault moved into the column amplifier and fails ``column_read`` (about 35 s). The
+       macro and population decks factor with KLU, which ngspice did not use here without the option:
+       at tt a macro run fell from 568 to 386 s (factoring from 150 to 39 s) and a population run by
+       about a fifth, with the same figures. The macro's first START comes at the first clock edge, which
+       cuts 5 us of idle time.
+     - ``.ci/run`` timed with ``time`` in a clean clone: 21.9 minutes and 134.6 CPU-minutes
+       (README).
+   * - R10
+     - Held out, another seed gave a ones fraction of 0.445 to 0.465 at tt, ss and sf, against 0.5125 to
+       0.52 in CI.
+     - note
+     - None needed: the ones fraction of 400 cells spreads by about 0.025 (one sigma), so the figures
+       lie within sampling. The datasheet says so.
+     - The held-out seed was not rerun at this stage.
+   * - R12
+     - signoff labelled the macro and population rows "met on the schematic" because the periphery
+       leaves were schematics.
+     - note
+     - Every periphery leaf is drawn, and its layout key in both configurations that simulate it makes
+       every bench use its extraction.
+     - report.json of ``dhomark`` in that run: the note on schematics names only
+       sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__dfxtp_1, the kit's standard cells that stand for the
+       sequencer's output buffers and its flip-flop loads in the decks. No dh_ leaf is simulated from its
+       schematic.
+   * - R13
+     - t_ov stayed pending at 0.316 to 0.524 ns after three attempts.
+     - note
+     - Stays pending. The drawn driver did not close the window: its extracted ramp nodes lengthen the
+       TRIGP delay (see the design failures).
+     - ``row_read`` prints t_ov at the far cell of the drawn row slice: 0.455 to 0.478 ns at tt, 0.534 to 0.587 at ss, 0.415 to 0.417 at ff, 0.545 to 0.581 at sf and 0.375 to 0.388 at fs. ``macro`` gives
+       0.369 to 0.594 ns over the five corners, over 0.5 ns at every row at ss and sf at the far end of every row.
+   * - R14
+     - ``make id`` printed the ID as a range of two floats over the two samples.
+     - blocks a new user
+     - ``benches/show_id.py`` prints each sample's 64-bit ID in hex and its row-0 mask, with the bit order
+       (bit 8 x row + column, bit 0 first out of SDO), on the last lines of ``make id``.
+     - ``tests/test_show_id.py``; ``make id`` in a fresh clone with an empty HOME, 8.1 minutes on commit 5cd6861, ending with each sample's ID and mask in hex.
+   * - M2
+     - The skew lines leave the array only on the bitline edges, in tiling row 1; a column slice at that
+       edge would cross their ends.
+     - blocks LVS
+     - The skew drivers are drawn for the right bitline edge, where nothing else abuts, with their
+       output on metal1 at the left edge at the skew line's height. The column slice's array edge
+       (dh_blpre) holds no metal1 within 0.2 um of the two skew heights.
+     - A probe of the GDS at each leaf's abutting edge (klayout, run once on commit 5cd6861, not in
+       CI). DRC and LVS of the assembled dh_macro in the next step.
+   * - M3
+     - Extracted drivers add about 560 devices to the macro, and vote and screen sequences in the macro
+       deck would double its points.
+     - blocks CI
+     - Every leaf is drawn with one device for each device of its schematic, so extraction adds
+       capacitors only (45 devices and 92 capacitors in the trigger driver, from the periphery
+       configuration's extraction). Vote and screen stay out of the macro deck. Each bench was timed
+       with ``signoff sim`` on the drawn leaves before its cap was kept: a macro run took 5.3 to 6.5
+       minutes at tt, ss and sf (cap 25), a population run 3.4 at tt (cap 15), ``column_read`` and
+       ``row_read`` under a minute (cap 2). In the CI run a macro run took 6.3 to 7.0 minutes.
+     - ``.ci/run`` time and CPU in the README.

@@ -257,7 +257,9 @@ samples, extracted cell with the PMOS skew source, scratch copy of commit a35fc6
 not kept. With the PMOS skew source the cell's device list changed, and with it every mismatch draw of the
 fixed seeds. In the new draw each sample at tt, ss and ff is at 0.90 or above (0.900 and 0.915 at ff),
 while the means over the two samples stay where they were (about 0.925 at tt, 0.935 at ss and 0.9075 at
-ff). The target is met in that run by a margin of one cell in 200 at ff, and no change aimed at it was kept.
+ff). The target is met in that run by a margin of one cell in 200 at ff, and no change aimed at it was kept. With every
+periphery leaf extracted (``.ci/run`` on commit 5cd6861) ff gives 0.895 and 0.91, a mean of 0.9025 over
+its 400 cells, so one sample of 200 is one cell short while the corner's figure holds.
 
 Unit slope over 1.1 in one sample
 ---------------------------------
@@ -269,4 +271,54 @@ so the 16 cells of that draw carry it. On a scratch copy of that commit the same
 gave 0.967 and 1.017 at sf and 0.955 and 0.990 at tt (offset, two samples), so the method's slope sits near 1
 and the miss is the spread of a 16-cell fit, about 0.06. At the four crossings (``make crossings`` on the
 same commit) the slope was 1.038 to 1.105, again highest in the second sample. The bench was left at 16
-cells, and the figure is on the pending list.
+cells, and the figure is on the pending list. With every periphery leaf extracted (``.ci/run`` on commit
+5cd6861) the second sample at sf gives 1.113.
+
+Column slice: rules met only after the first drawings
+-----------------------------------------------------
+
+Each leaf of the column slice failed DRC in its first drawing (Magic through ``signoff run`` on the
+periphery's configuration, scratch runs before the leaves landed). In dh_blpre the gate pad of the
+precharge PMOS sat 0.21 um from its p-diffusion (licon.9, psdm.5a); the pad moved out of the diffusion's
+reach and the cell grew to 2.45 um. In dh_colsa a tap stood 0.29 um from a gate (poly.6); the tail
+device's source was widened by 0.03 um. In dh_outlatch and dh_skewdrv local-interconnect contacts on the
+rails came too close to the edge (li.5); the contacts now stop 0.4 um from it. Abutting the three leaves
+gave a p-implant gap of 0.375 um against 0.38 (psdm.1), which no leaf alone shows; the implant now runs to
+each leaf's edge.
+
+Row slice: rules met only after the first drawings
+--------------------------------------------------
+
+The 45-device trigger driver, drawn into the 7.3 um column, failed on n-well and tap spacing (nwell.1,
+difftap.3, psdm.1), on off-grid metal1 contacts (ct.1_b), on gate pads beside p-diffusion (licon.9,
+psdm.5a), on metal1 spacing (m1.2), on notches in metal2 and metal3 and a via2 enclosure (via.2, via2.2),
+on an n-tap too far from an output PMOS (LU.3), on npc spacing (npc.2) and on a tap that split a rail.
+Each was mended in the script: contacts on the 5 nm grid, notches filled and an n-tap beside the
+output PMOS. One metal3 spacing error (m3.2) showed only in a test assembly of mirrored drivers, across
+the mirror edge, which no leaf's own DRC sees; it was mended in the script too. The assembled macro's
+DRC in the next step is the check that holds this.
+
+t_ov grows on the extracted trigger driver
+------------------------------------------
+
+With the drawn trigger driver extracted, t_ov at the far cell rose against the schematic driver with its
+estimated wire: in a hand-run overlap bench without mismatch from 0.395 to 0.465 ns at tt, 0.452 to 0.548
+at ss and 0.356 to 0.422 at ff. The extracted capacitance on RAMP, RAMP1 and ERAMP, the nodes of the
+TRIGP delay, is larger than the schematic's estimate. Magic also extracts the res_high_po sections as
+sky130_fd_pr__res_high_po_0p35, the kit's fixed-width model, where the schematic names
+sky130_fd_pr__res_high_po with w = 0.35; the two models' temperature terms were not compared. t_ov
+was already past three attempts and stays on the pending list with the figures of ``row_read`` and
+``macro``.
+
+row_read stepped across the trigger's edges
+-------------------------------------------
+
+The first ``row_read`` gave t_ov at the far cell of 0.516 and 0.680 ns at ss and 0.560 and 0.743 ns at sf
+over its two samples, against 0.51 to 0.59 ns for the sixteen drivers of the macro deck at those corners,
+and six of its eight cells at sf changed their bit between the skew left and the skew right
+(periphery configuration, scratch runs). Its solver had taken steps of 0.3 to 0.4 ns across the
+trigger's edges, with the default tolerance, so t_ov was interpolated between two or three points and
+the race was decided within a single step. The macro deck does not show this, because its many edges
+hold its steps to 10 to 20 ps there. A run whose steps were held to 25 ps by breakpoints gave 0.545 to
+0.582 ns at sf and one changed bit. ``row_read`` and ``column_read`` now run at reltol 1e-4, which
+agrees with it within 10 ps (sf 0.545 to 0.581 ns, ss 0.534 to 0.587 ns) for about twice the run time.

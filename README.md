@@ -32,78 +32,95 @@ smaller than the skew, and the production tester masks those. The macro runs fro
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone with an empty HOME on commit 072aa5e, which runs
-`signoff run` whole on both configurations (`signoff/dhomark.toml` and `signoff/dhomark_cell.toml`). That
-commit brought the PMOS skew source, which changed the cell's device list and with it every mismatch draw
-of the fixed seeds, so runs before it differ cell by cell. The corners are tt 1.8 V 27 C, ss
-1.62 V 0 C, ff 1.98 V 70 C, sf 1.62 V 70 C and fs 1.98 V 0 C, with the passives following the process,
-and every row runs two fixed-seed mismatch samples. A population run holds 200 cells, so a mean of two
-is taken over 400. In every bench the bit cell is the extracted layout (Magic, capacitance only) and the
-periphery is schematic with its estimated wire outside the array, so signoff labels these rows
-"schematic"; the cell's own configuration simulates the extracted cell alone. `doc/datasheet.rst` gives
-every figure with the mask procedure for the tester.
+The figures below come from `.ci/run` in a clean clone with an empty HOME on commit 5cd6861, which runs
+`signoff run` whole on the three configurations (`signoff/dhomark.toml`, `signoff/dhomark_cell.toml` and
+`signoff/dhomark_macro.toml`). All three end SIGNOFF PASS. The corners are tt 1.8 V 27 C, ss 1.62 V 0 C,
+ff 1.98 V 70 C, sf 1.62 V 70 C and fs 1.98 V 0 C, with the passives following the process, and every row
+runs two fixed-seed mismatch samples. A population run holds 200 cells, so a mean of two is taken over
+400. In every bench every dh_ leaf is its extracted layout (Magic, capacitance only): the bit cell and
+the six periphery leaves, with the stated wire that no leaf holds. The report's only note on schematics
+names sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__dfxtp_1, the kit's standard cells that stand in the
+decks for the sequencer's output buffers and its flip-flop loads, and signoff labels the macro's rows
+"met on the schematic" for them. The slice rows and the cell's own configuration simulate extracted
+leaves alone. `doc/datasheet.rst` gives every figure with the mask procedure for the tester.
 
 | Row | Limit | tt | ss | ff | sf | fs | Netlist | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Fraction of ones (mean of 2) | 0.42 to 0.58 | 0.5175 | 0.5125 | 0.5175 | 0.520 | 0.515 | extracted cell | population |
-| Stability: share that flips at any V/T corner (mean of 2) | at most 0.10 | 0.0225 | 0.010 | 0.0225 | 0.065 | 0.0125 | extracted cell | population |
-| Layout offset, cell with its drivers (worse of 2) | at most 0.10 | 0.0014 | 0.0016 | 0.0013 | 0.0019 | 0.0011 | extracted cell | offset |
-| Layout offset, extracted cell alone (worse of 2) | at most 0.10 | 0.0014 | 0.0008 | 0.0021 | 0.0012 | 0.0015 | extracted cell | cell_offset |
-| Flips, mean of 2 samples of 200 | | 4.5 | 2 | 4.5 | 13 | 2.5 | extracted cell | population |
-| Flips missed by the test mode, mean of 2 | | 0 | 0 | 0 | 0 | 0 | extracted cell | population |
-| Test-mode coverage, pooled over the five corners | at least 0.90 | 1.000 (53 flips, 0 missed) | | | | | extracted cell | goal |
-| Bits shifted out equal to the cells | 64 | 64 | 64 | 64 | 64 | 64 | extracted cell | macro |
-| Test-mode mask of row 0 equal to the XOR of its reads | 8 | 8 | 8 | 8 | 8 | 8 | extracted cell | macro |
-| Energy per bit, generation and readout, pJ | at most 10 at tt | 1.44 | 1.06 | 3.00 | 1.16 | 1.75 | extracted cell | macro |
-| Flagged fraction (stretch, mean of 2) | at most 0.25 | 0.180 | 0.190 | 0.195 | 0.185 | 0.205 | extracted cell | population |
+| Fraction of ones (mean of 2) | 0.42 to 0.58 | 0.5175 | 0.5125 | 0.515 | 0.5225 | 0.5125 | extracted | population |
+| Stability: share that flips at any V/T corner (mean of 2) | at most 0.10 | 0.025 | 0.0075 | 0.0225 | 0.070 | 0.0125 | extracted | population |
+| Layout offset, cell with its drivers (worse of 2) | at most 0.10 | 0.0014 | 0.0016 | 0.0013 | 0.0019 | 0.0011 | extracted | offset |
+| Layout offset, extracted cell alone (worse of 2) | at most 0.10 | 0.0014 | 0.0008 | 0.0021 | 0.0012 | 0.0015 | extracted | cell_offset |
+| Flips, mean of 2 samples of 200 | | 5 | 1.5 | 4.5 | 14 | 2.5 | extracted | population |
+| Flips missed by the test mode, mean of 2 | | 0 | 0 | 0 | 0 | 0 | extracted | population |
+| Test-mode coverage, pooled over the five corners | at least 0.90 | 1.000 (55 flips, 0 missed) | | | | | extracted | goal |
+| Bits shifted out equal to the cells | 64 | 64 | 64 | 64 | 64 | 64 | extracted | macro |
+| Test-mode mask of row 0 equal to the XOR of its reads | 8 | 8 | 8 | 8 | 8 | 8 | extracted | macro |
+| Energy per bit, generation and readout, pJ | at most 10 at tt | 1.60 | 1.19 | 3.22 | 1.29 | 1.92 | extracted | macro |
+| Flagged fraction (stretch, mean of 2) | at most 0.25 | 0.1825 | 0.1875 | 0.195 | 0.1825 | 0.2075 | extracted | population |
+| Column slice alone: reads whose Q equals the cell | 8 | 8 | 8 | 8 | 8 | 8 | extracted | column_read |
+| Row slice alone: bitline signs equal to the cells, skew left and right | 16 | 16 | 16 | 16 | 16 | 16 | extracted | row_read |
 
-The specification states energy at typical only; the other corners are given for information. The plan's
-budgets for the periphery, from the same macro runs (range over the two samples; none is a row of the
-specification):
+The specification states energy at typical only; the other corners are given for information. With the
+periphery extracted, the energy at tt rose from 1.44 to 1.60 pJ against the schematic periphery with
+its estimated wire (commit 072aa5e). The plan's budgets for the periphery, from the same runs (range
+over the two samples; none is a row of the specification):
 
-| Figure | Budget | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|---|
-| Idle current before the first START, uA | at most 1 at ff | 0.0036 | 0.0028 | 0.137 | 0.013 | 0.0041 |
-| t_ov at the far end of every row, ns | 0.3 to 0.5 | 0.369 to 0.436 | 0.413 to 0.513 | 0.327 to 0.393 | 0.427 to 0.524 | 0.316 to 0.363 |
-| TRIGP falls after TRIGN, least lead, ns | at least 0 | 0.254 | 0.246 | 0.258 | 0.316 | 0.206 |
-| Smallest bitline split at SAE, V | at least 0.2 | 1.840 | 1.657 | 1.959 | 1.648 | 2.025 |
-| Largest rise of a low latch node in a read, V | at most 0.3 | 0.116 | 0.096 | 0.144 | 0.107 | 0.129 |
-| Lowest high level on Q, V | | 1.800 | 1.620 | 1.980 | 1.620 | 1.980 |
-| Peak supply current, mA | at most 20 | 10.5 | 7.0 | 13.6 | 7.8 | 13.3 |
+| Figure | Budget | tt | ss | ff | sf | fs | Bench |
+|---|---|---|---|---|---|---|---|
+| Idle current between the two reads, uA | at most 1 at ff | 0.0036 | 0.0028 | 0.135 | 0.013 | 0.0041 | macro |
+| t_ov at the far end of every row, ns | 0.3 to 0.5 | 0.441 to 0.492 | 0.510 to 0.581 | 0.390 to 0.461 | 0.519 to 0.594 | 0.369 to 0.409 | macro |
+| t_ov at the far cell of the drawn row slice, ns | 0.3 to 0.5 | 0.455 to 0.478 | 0.534 to 0.587 | 0.415 to 0.417 | 0.545 to 0.581 | 0.375 to 0.388 | row_read |
+| TRIGP falls after TRIGN, least lead, ns | at least 0 | 0.278 | 0.264 | 0.292 | 0.342 | 0.229 | macro |
+| Smallest bitline split at SAE, V | at least 0.2 | 1.869 | 1.688 | 1.973 | 1.678 | 2.055 | macro |
+| Smallest bitline split, column slice alone, V | at least 0.2 | 1.719 | 1.568 | 1.873 | 1.562 | 1.881 | column_read |
+| Largest rise of a low latch node in a read, V | at most 0.3 | 0.117 | 0.096 | 0.145 | 0.107 | 0.129 | macro |
+| Lowest high level on Q, V | | 1.800 | 1.620 | 1.980 | 1.620 | 1.980 | macro |
+| Peak supply current, mA | at most 20 | 10.4 | 7.0 | 13.5 | 7.7 | 13.2 | macro |
 
-t_ov leaves its window at ss and sf, and at one crossing; it is on the pending list. The idle current at
-ff was 29.9 uA before the drivers' standing-off PMOS were lengthened (first cut, commit 0265227).
+t_ov leaves its window at ss and sf, there at every row, and at one crossing; it is on the pending
+list. The extracted trigger driver lengthened it by about 0.05 to 0.10 ns against the schematic driver
+(see the design failures). The idle current at ff was 29.9 uA before the drivers' standing-off PMOS were
+lengthened (first cut, commit 0265227).
 
 Figures of the block benches that the plan asks for but signoff does not judge (same run):
 
 | Figure | tt | ss | ff | sf | fs | Plan |
 |---|---|---|---|---|---|---|
-| Mismatch sigma of the branch difference, uA (offset, 200 held cells) | 17.9 to 19.1 | 15.7 to 16.8 | 19.1 to 20.4 | 13.3 to 14.2 | 22.5 to 24.0 | |
-| Skew trip shift over held skew current | 1.110 | 1.181 | 1.077 | 1.104 | 1.090 | within 20% of 1 |
-| Unit slope of trip current against held difference (16 cells) | 1.03 to 1.07 | 1.08 to 1.09 | 1.02 to 1.06 | 1.08 to 1.13 | 1.01 to 1.04 | 0.9 to 1.1 |
-| Agreement of bit and held branch sign | 0.92 to 0.93 | 0.93 to 0.94 | 0.90 to 0.915 | 0.89 to 0.90 | 0.935 to 0.945 | at least 0.9 at tt, ss, ff |
+| Mismatch sigma of the branch difference, uA (offset, 200 held cells) | 17.9 to 19.1 | 15.8 to 16.8 | 19.1 to 20.4 | 13.3 to 14.2 | 22.5 to 24.0 | |
+| Skew trip shift over held skew current | 1.091 | 1.122 | 1.077 | 1.096 | 1.084 | within 20% of 1 |
+| Unit slope of trip current against held difference (16 cells) | 1.03 to 1.07 | 1.04 to 1.07 | 1.03 to 1.06 | 1.07 to 1.11 | 1.01 to 1.03 | 0.9 to 1.1 |
+| Agreement of bit and held branch sign | 0.92 to 0.93 | 0.93 to 0.935 | 0.895 to 0.91 | 0.89 to 0.90 | 0.935 to 0.945 | at least 0.9 at tt, ss, ff |
 | Extracted TRIGP coupling, VL less VR, aF (cell_offset) | -0.2 | -0.2 | -0.2 | -0.2 | -0.2 | within 15 |
 | Extracted capacitance to the quiet nets, VL less VR, aF (cell_offset) | -3.7 | -3.7 | -3.7 | -3.7 | -3.7 | within 60 |
 
-The skew ratio and the branch share meet the plan in this run; the branch share does so by one cell in
-200 at ff. The unit slope of the second sample at sf, 1.129, is over the plan's 1.1 and stands on the
-pending list. A calibration on 48 cells gave 0.967 and 1.017 there (`doc/failures.rst`).
+The skew ratio meets the plan. The branch share meets it over the 400 cells of each corner (0.9025 at
+ff), while one sample of 200 at ff gives 0.895, one cell short. The unit slope of the second sample at
+sf, 1.113, is over the plan's 1.1 and stands on the pending list. A calibration on 48 cells gave 0.967
+and 1.017 there (`doc/failures.rst`).
 
 ### Layout
 
 The bit cell is drawn by `layout/dh_bitcell.py` and tiled 8 by 8 inside a ring of dummy cells by
-`layout/dh_array.py` (both klayout.db scripts, run by `make layout` into `build/gds/`). The cell is
-mirrored about its vertical axis, with the two cross-coupling wires side by side between two VDD straps.
-The skew source, a 0.42/3 um PMOS, lies along the axis in its own n-well.
-Its pitch is 7.3 x 13.4 um (97.8 um2, against the plan's 100 um2); signoff reports 106.13 um2 for the
-cell's drawn extent, which counts the half rails and the ground-plane island that reach past the pitch.
-The array with its ring is 73 x 134 um, 9838 um2 (0.0098 mm2, budget 0.012 mm2). In the same run both
-have zero DRC errors and match their schematics in LVS (`dh_array` against `levels/dh_array.spice`).
-The plot `doc/dh_bitcell_layout.png` is drawn from the GDS by `make plots`.
+`layout/dh_array.py`. Each of the six periphery leaves is drawn by its own script in `layout/` at the
+array's pitch: the row slice (dh_trigdrv over dh_wldrv, 7.3 x 66.62 um) meets one tiling column of the
+array's row-line edge, the column slice (dh_outlatch, dh_colsa and dh_blpre, 10.7 x 13.4 um) one tiling
+row of its bitline edge, and the skew driver (7.9 x 6.7 um) the live end of a skew line on the other
+bitline edge. All are klayout.db scripts, run by `make layout` into `build/gds/`. The cell is mirrored
+about its vertical axis, with the two cross-coupling wires side by side between two VDD straps, and its
+skew source, a 0.42/3 um PMOS, lies along the axis in its own n-well. The column amplifier's input pair
+and latch are mirrored about the slice's axis. Every leaf is drawn with one device for each device of
+its schematic, so extraction adds capacitors only.
 
-The two planted cell faults fail `cell_offset` at every corner in that run: the branch-width fault gives
-3.64 to 6.02 of sigma, and the TRIGP strap slip (148 aF more coupling on VL) 0.155 to 0.287. Both faulted
-layouts pass DRC and LVS.
+The cell's pitch is 7.3 x 13.4 um (97.8 um2, against the plan's 100 um2); signoff reports 106.13 um2 for
+its drawn extent, which counts the half rails and the ground-plane island that reach past the pitch.
+The array with its ring is 73 x 134 um, 9838 um2. In the same run every drawn leaf, the cell and the array have zero DRC errors and match their schematics in LVS (`dh_array` against `levels/dh_array.spice`), and signoff reports drawn extents of 455.4 um2 for dh_trigdrv, 41.4 for dh_wldrv, 58.6 for dh_skewdrv, 34.7 for dh_blpre, 77.9 for dh_colsa and 39.0 for dh_outlatch, each counting the half rails that reach past its pitch. The plots `doc/dh_bitcell_layout.png`,
+`doc/dh_column_slice.png` and `doc/dh_row_slice.png` are drawn from the GDS by `make plots`, the slices
+placed by abutment by `layout/slices.py`. The assembly of the macro, its LEF and its flat extraction
+are the next step.
+
+The two planted cell faults fail `cell_offset` at every corner in that run: the branch-width fault gives 3.64 to 6.02 of sigma, and the TRIGP strap slip (148 aF more coupling on VL) 0.155 to 0.287. Both faulted
+layouts pass DRC and LVS. The bitline swap, BL and BLB crossed inside the column amplifier in its
+schematic and its layout alike, passes LVS and fails `column_read` with 0 of 8 reads right at every corner and sample.
 
 ### Crossings
 
@@ -119,17 +136,17 @@ to 1.105, over 1.1 in one sample at ss with the passives low.
 The Python model (`dhomark/model.py`) treats each bit as the sign of the branch difference plus the
 nominal cell's offset, the skew's trip shift and the branches' noise, all in amperes. Each population run
 takes its parameters at 1.8 V, 27 C of its process corner from its own held cells and trip searches, and
-draws 100,000 cells for each figure (13 to 18 ms inside the bench in that run, about a twenty-thousandth
-of the 4.6 to 5.9 minutes of one population run). Same run:
+draws 100,000 cells for each figure (16 to 49 ms inside the bench in that run, against about 3.5 minutes
+for one population run). Same run:
 
 | Figure | tt | ss | ff | sf | fs | Limit |
 |---|---|---|---|---|---|---|
-| Transistors' flagged fraction (mean of 2) | 0.180 | 0.190 | 0.195 | 0.185 | 0.205 | at most 0.25 (stretch) |
-| Model's flagged fraction, noise set to zero (mean of 2) | 0.176 | 0.162 | 0.190 | 0.166 | 0.184 | |
-| Model less transistors (mean of 2) | -0.005 | -0.028 | -0.005 | -0.019 | -0.022 | within 0.06 |
+| Transistors' flagged fraction (mean of 2) | 0.1825 | 0.1875 | 0.195 | 0.1825 | 0.2075 | at most 0.25 (stretch) |
+| Model's flagged fraction, noise set to zero (mean of 2) | 0.173 | 0.158 | 0.188 | 0.164 | 0.182 | |
+| Model less transistors (mean of 2) | -0.010 | -0.030 | -0.007 | -0.018 | -0.026 | within 0.06 |
 | Uniqueness over 1000 model chips (mean of 2) | 0.500 | 0.500 | 0.500 | 0.500 | 0.500 | 0.48 to 0.52 (stretch) |
-| Branches' noise, uA rms (estimate) | 1.01 | 0.84 | 1.22 | 2.09 | 0.74 | |
-| Bit-error rate of the unmasked bits (estimate, 100,000 draws) | 0.000005 | none drawn | 0.00003 | 0.0074 | none drawn | |
+| Branches' noise, uA rms (estimate) | 1.02 | 0.84 | 1.22 | 2.09 | 0.74 | |
+| Bit-error rate of the unmasked bits (estimate, 100,000 draws) | 0.000005 | 0.000005 | 0.00004 | 0.0076 | none drawn | |
 
 The branch-width fault also moves the model: in a population run at tt with the fault applied to a copy
 of commit 072aa5e (`signoff sim`, two samples, outside CI) the model's ones fraction fell from 0.4999 and
@@ -144,11 +161,16 @@ fault fails the testbench.
 
 ### Run times
 
-In that run, on eight cores with a short two-process scratch run beside it: macro 7.9 to 11.2 minutes a
-run (cap 25), population 4.6 to 5.9 (cap 15), offset 0.8 to 1.1 (cap 10), flow 1.5 (cap 10), logic under
-a second (cap 5), cell_offset 13 to 21 s (cap 2). The spec group of `dhomark` took 25.5 minutes, its two
-faults 9.3 minutes, and the cell's configuration with its two faults 1.6 minutes. The whole `.ci/run`
-took 36.2 minutes.
+In that run, on eight cores: macro 6.3 to 7.0 minutes a run (ngspice's rusage; cap 25), population 3.6
+to 5.2 (cap 15), offset 0.9 to 1.2 (cap 10), flow 1.9 (cap 10), logic under a second (cap 5),
+cell_offset 14 to 22 s (cap 2), column_read 10 to 20 s and row_read 5 to 6 s (cap 2 each); the figures
+other than the macro's are taken from the run folders' file times. The spec group of `dhomark` took
+19.3 minutes and its fault 1 s, the cell's configuration 1.9 minutes with its two faults, and the
+periphery's 1.5 minutes with its fault. The whole `.ci/run` took 21.9 minutes of wall time and 134.6
+CPU-minutes (user 130.3, sys 4.3, from `time`), against 35.8 minutes and 176 CPU-minutes on commit
+c6c0f97. The bitline fault no longer reruns the macro, and the macro and population decks factor with
+KLU, which ngspice did not use here without the option (a macro run at tt fell from 568 to 386 s
+outside CI, with the same figures). On two cores the CPU time alone would be about 67 minutes.
 
 ## Use
 
@@ -156,22 +178,21 @@ Two commands, from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make id` | installs the pinned Python packages, builds the sequencer for co-simulation and the layout, and simulates the whole macro at typical (tt, 1.8 V, 27 C), printing the 64-bit ID (`id_low`, `id_high`) and the macro's figures |
-| `make check` | installs the pinned Python packages, builds everything, runs the unit tests and `signoff run` whole on both configurations, and prints the pending list |
+| `make id` | installs the pinned Python packages, builds the sequencer for co-simulation and the layout, simulates the whole macro at typical (tt, 1.8 V, 27 C) with two mismatch samples, and prints each sample's 64-bit ID in hex with its row-0 mask on its last lines |
+| `make check` | installs the pinned Python packages, builds everything, runs the unit tests and `signoff run` whole on the three configurations, and prints the pending list |
 
-Both depend on `make deps`, which installs `requirements.txt` into the Python on the PATH. They were run in
-a fresh clone with an empty HOME from a virtual environment that had neither numpy nor spicelib:
-`make test` installed them and passed. `make id` runs two mismatch samples, so its summary line gives each
-figure as the range over the two; the exact `id_low` and `id_high` of each sample are in
-`build/signoff/dhomark.sim.macro/spec/macro/tt_sample_N/post.log`. `make check` is the test command that
-CI runs through `.ci/run`. Other targets: `make layout` (GDS into `build/gds/`), `make flow` (the sequencer
-through the stock OpenROAD flow into `build/flow/`), `make plots` (the datasheet's plots, from the last
-`make check`) and `make crossings` (outside CI, about 13 minutes on eight cores).
+Both depend on `make deps`, which installs `requirements.txt` into the Python on the PATH. `make id`
+gives bit i of the ID as cell 8 x row + column, and bit 0 is the first bit out of SDO; the mask's bit c
+is column c of row 0. In a fresh clone with an empty HOME on commit 5cd6861 it took 8.1 minutes, beside a CI run, and ended with `tt_sample_1: ID 0x3aedb780717f8c53, row-0 mask 0x21` and `tt_sample_2: ID 0xfa520f0ffce4efe4, row-0 mask 0xa0`. `make check` is the test command that CI runs through `.ci/run`. Other
+targets: `make layout` (GDS into `build/gds/`), `make flow` (the sequencer through the stock OpenROAD
+flow into `build/flow/`), `make plots` (the datasheet's plots, from the last `make check`) and `make
+crossings` (outside CI, about 13 minutes on eight cores).
 
 ## Tools
 
 The project needs `signoff`, the sign-off command of this machine. It judges every figure against the
-specification's limits in `signoff/dhomark.limits.toml` and `signoff/dhomark_cell.limits.toml`; only a
+specification's limits in `signoff/dhomark.limits.toml`, `signoff/dhomark_cell.limits.toml` and
+`signoff/dhomark_macro.limits.toml`; only a
 last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`. It also needs ngspice 45, Icarus Verilog 13, Magic and Netgen (through signoff's DRC,
 LVS and extraction), KLayout with its Python module (`$PYTHON_EXE`, for the layout scripts), the sky130A
@@ -183,13 +204,13 @@ make and GNU time, and Python 3.11 with the packages of `requirements.txt`.
 | Path | Holds |
 |---|---|
 | `cells/` | one leaf block a file, hand-written SPICE with the reason for each size |
-| `levels/` | dh_array and dh_macro with the wire outside the array, generated by `make_levels.py` |
-| `layout/` | the klayout.db scripts that draw the bit cell and tile the array, and the layout plot |
+| `levels/` | dh_array and dh_macro with the wire that no drawn leaf holds, generated by `make_levels.py` |
+| `layout/` | the klayout.db scripts that draw the bit cell, tile the array and draw the six periphery leaves, and the layout plots |
 | `rtl/` | the sequencer |
 | `flow/` | the sequencer's configuration, constraints and run script for the stock OpenROAD flow |
-| `benches/` | the macro deck, the offset, population, cell_offset, logic and flow benches, the co-simulation harness, and a hand-run driver bench (`trigdrv_overlap`) |
+| `benches/` | the macro, column_read and row_read decks, the offset, population, cell_offset, logic and flow benches, the co-simulation harness, the ID printer of `make id`, and a hand-run driver bench (`trigdrv_overlap`) |
 | `dhomark/` | rawfile reading, log checks, trip searches, population counts, the model and its noise estimate, capacitance and wire figures |
-| `signoff/` | both configurations, the locked limits and the pending list |
+| `signoff/` | the three configurations, the locked limits and the pending list |
 | `crossings/` | the crossings configuration, its record and the script that writes it |
 | `tests/` | unit tests, `cases/` (inputs written here) and `faults/` (planted bugs) |
 | `doc/` | datasheet, design review, design failures, and the plots with their script |
