@@ -322,3 +322,14 @@ the race was decided within a single step. The macro deck does not show this, be
 hold its steps to 10 to 20 ps there. A run whose steps were held to 25 ps by breakpoints gave 0.545 to
 0.582 ns at sf and one changed bit. ``row_read`` and ``column_read`` now run at reltol 1e-4, which
 agrees with it within 10 ps (sf 0.545 to 0.581 ns, ss 0.534 to 0.587 ns) for about twice the run time.
+
+Skew ratio over the plan at one crossing
+----------------------------------------
+
+With every leaf extracted, the offset bench gives a skew trip shift of 1.207 times the held skew current
+at the crossing ss, 1.62 V, 0 C with res and cap low, against the plan's 20% (``make crossings`` on commit
+cfc8aed). It was 1.190 there with the schematic drivers (commit 072aa5e), and it is 1.077 to 1.122 at the
+five corners. The drawn trigger driver's longer overlap lets the skew act for longer before the race,
+which would raise the ratio most where the drivers are slowest; this was not separated from the skew
+driver's own extraction. No change has been tried yet, and the figure is on the pending list.
+

@@ -93,7 +93,7 @@ Figures of the block benches that the plan asks for but signoff does not judge (
 | Extracted TRIGP coupling, VL less VR, aF (cell_offset) | -0.2 | -0.2 | -0.2 | -0.2 | -0.2 | within 15 |
 | Extracted capacitance to the quiet nets, VL less VR, aF (cell_offset) | -3.7 | -3.7 | -3.7 | -3.7 | -3.7 | within 60 |
 
-The skew ratio meets the plan. The branch share meets it over the 400 cells of each corner (0.9025 at
+The skew ratio meets the plan at the five corners, but not at one crossing (see Crossings). The branch share meets it over the 400 cells of each corner (0.9025 at
 ff), while one sample of 200 at ff gives 0.895, one cell short. The unit slope of the second sample at
 sf, 1.113, is over the plan's 1.1 and stands on the pending list. A calibration on 48 cells gave 0.967
 and 1.017 there (`doc/failures.rst`).
@@ -120,16 +120,20 @@ are the next step.
 
 The two planted cell faults fail `cell_offset` at every corner in that run: the branch-width fault gives 3.64 to 6.02 of sigma, and the TRIGP strap slip (148 aF more coupling on VL) 0.155 to 0.287. Both faulted
 layouts pass DRC and LVS. The bitline swap, BL and BLB crossed inside the column amplifier in its
-schematic and its layout alike, passes LVS and fails `column_read` with 0 of 8 reads right at every corner and sample.
+schematic and its layout alike, fails `column_read` with 0 of 8 reads right at every corner and sample; applied
+to a copy of commit cfc8aed it passes DRC and LVS (`signoff run signoff/dhomark_macro.toml --only lvs,drc`).
 
 ### Crossings
 
 `make crossings` runs each block's shortest bench at the crossings that the specification's ranges allow
 (ss 1.62 V 0 C; ff 1.62 V 70 C; ss with res and cap low; ff 1.98 V 70 C with res and cap high) through
-`crossings/dhomark_crossings.toml`, outside CI, and writes `crossings/record.md` with its commit. In its
-run on commit 072aa5e every row holds there except t_ov at ff with the passives high (0.524 ns). The
-offset bench there prints a skew ratio of 1.068 to 1.190, within the plan's 20%, and a unit slope of 1.038
-to 1.105, over 1.1 in one sample at ss with the passives low.
+`crossings/dhomark_crossings.toml`, outside CI, and writes `crossings/record.md` with its commit. Its
+run on commit cfc8aed, with every leaf extracted and the slices' own benches added, took 9.9 minutes on
+eight cores. Every row holds there except t_ov: at ff 1.98 V 70 C with the passives high the macro gives
+up to 0.623 ns and the drawn row slice 0.562 ns, and at ss 1.62 V 0 C with typical passives 0.506 and
+0.514 ns. The offset bench there prints a unit slope of 1.033 to 1.092, within the plan, and a skew
+ratio of 1.065 to 1.156 except at ss with the passives low, where 1.207 is over the plan's 20%; it
+stands on the pending list.
 
 ### Model, sequencer and flow
 
@@ -186,7 +190,7 @@ gives bit i of the ID as cell 8 x row + column, and bit 0 is the first bit out o
 is column c of row 0. In a fresh clone with an empty HOME on commit 5cd6861 it took 8.1 minutes, beside a CI run, and ended with `tt_sample_1: ID 0x3aedb780717f8c53, row-0 mask 0x21` and `tt_sample_2: ID 0xfa520f0ffce4efe4, row-0 mask 0xa0`. `make check` is the test command that CI runs through `.ci/run`. Other
 targets: `make layout` (GDS into `build/gds/`), `make flow` (the sequencer through the stock OpenROAD
 flow into `build/flow/`), `make plots` (the datasheet's plots, from the last `make check`) and `make
-crossings` (outside CI, about 13 minutes on eight cores).
+crossings` (outside CI, about 10 minutes on eight cores).
 
 ## Tools
 
