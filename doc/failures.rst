@@ -329,7 +329,7 @@ Skew ratio over the plan at one crossing
 With every leaf extracted, the offset bench gives a skew trip shift of 1.207 times the held skew current
 at the crossing ss, 1.62 V, 0 C with res and cap low, against the plan's 20% (``make crossings`` on commit
 cfc8aed). It was 1.190 there with the schematic drivers (commit 072aa5e), and it is 1.077 to 1.122 at the
-five corners. The drawn trigger driver's longer overlap lets the skew act for longer before the race,
-which would raise the ratio most where the drivers are slowest; this was not separated from the skew
-driver's own extraction. No change has been tried yet, and the figure is on the pending list.
+five corners. t_ov is at its shortest at that crossing (0.374 to 0.427 ns in the macro), so a longer
+overlap does not explain it; the cause has not been traced. No change has been tried yet, and the figure
+is on the pending list.
 
