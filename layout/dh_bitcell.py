@@ -474,7 +474,6 @@ VARIANTS = {
 
 def make_cell(layout, variant="core"):
     """Draw one variant of the cell into layout and return it."""
-    cell = layout.create_cell(VARIANTS[variant])
     half = Drawing()
     found = vl_half(half, variant)
     drawing = Drawing()
@@ -485,7 +484,12 @@ def make_cell(layout, variant="core"):
     if variant == "core":
         port_labels(drawing)
     drawing.box(BOUNDARY, 0, 0, WIDTH, HEIGHT)
+    return emit(layout, VARIANTS[variant], drawing)
 
+
+def emit(layout, name, drawing):
+    """A new cell of layout holding the drawing, each layer's boxes merged."""
+    cell = layout.create_cell(name)
     for layer, x0, y0, x1, y1 in drawing.shapes:
         cell.shapes(layout.layer(*layer)).insert(db.DBox(x0, y0, x1, y1))
     for layer in {shape[0] for shape in drawing.shapes}:
@@ -497,6 +501,30 @@ def make_cell(layout, variant="core"):
     for layer, x, y, text in drawing.labels:
         cell.shapes(layout.layer(*TEXT[layer])).insert(db.DText(text, x, y))
     return cell
+
+
+def column_contacts(d, x, y0, y1):
+    """A column of licons along a source or drain region, joined by li."""
+    first, last = y0 + 0.145, y1 - 0.145
+    count = int((last - first) / 0.34) + 1
+    pitch = round((last - first) / (count - 1) / 0.005) * 0.005 if count > 1 else 0
+    for index in range(count):
+        d.licon(x, first + index * pitch)
+    last = first + (count - 1) * pitch
+    d.box(LI, x - 0.085, first - 0.165, x + 0.085, last + 0.165)
+    return first - 0.165, last + 0.165
+
+
+def rail_and_tap(d, width, via_x):
+    """The VDD rail along a column-slice leaf's bottom edge, with its n-tap and a via1 up to met2."""
+    d.box(MET1, 0, -0.24, width, 0.24)
+    d.box(TAP, 0.18, -0.205, width - 0.18, 0.205)
+    d.box(NSDM, 0, -0.33, width, 0.33)
+    d.box(LI, 0.23, -0.085, width - 0.23, 0.085)
+    for x in [0.4 + 0.5 * k for k in range(int((width - 0.8) / 0.5) + 1)]:
+        d.licon(x, 0)
+        d.mcon(x, 0)
+    d.via1(via_x, 0)
 
 
 def new_layout():

@@ -1,11 +1,9 @@
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
 sys.path.insert(0, str(Path(__file__).parent))
-from dh_bitcell import (AXIS, BITLINE_Y, BOUNDARY, DIFF, HEIGHT, LI, LICON, MET1, MET2, NSDM, NWELL, POLY, PSDM, TAP,
-                        TEXT, Drawing, new_layout)
+from dh_bitcell import (AXIS, BITLINE_Y, BOUNDARY, DIFF, HEIGHT, LI, MET1, MET2, NWELL, POLY, PSDM, Drawing, emit,
+                        new_layout, rail_and_tap)
 
 # CELL FRAME
 # The right edge meets the array's left edge, the left edge meets dh_colsa. The whole cell is one
@@ -31,20 +29,9 @@ GATE_PAD_Y = 5.8           # below the VSS rail, so the pad's met1 stays clear o
 BITLINE_STACK_Y = 6.1
 
 
-def rail_and_tap(d):
-    d.box(MET1, 0, -0.24, WIDTH, 0.24)
-    d.box(TAP, 0.18, -0.205, WIDTH - 0.18, 0.205)
-    d.box(NSDM, 0, -0.33, WIDTH, 0.33)
-    d.box(LI, 0.23, -0.085, WIDTH - 0.23, 0.085)
-    for x in [0.4 + 0.5 * k for k in range(int((WIDTH - 0.8) / 0.5) + 1)]:
-        d.licon(x, 0)
-        d.mcon(x, 0)
-    d.via1(VDD_X, 0)
-
-
 def bl_half(d):
     """Precharge device of BL, its gate's share of the bar and its wiring, below the axis."""
-    rail_and_tap(d)
+    rail_and_tap(d, WIDTH, VDD_X)
     strip_right = STRIP_LEFT + STRIP_WIDTH
     centre = STRIP_LEFT + STRIP_WIDTH / 2
 
@@ -86,21 +73,6 @@ def shared(d):
     for text, layer, x, y in (("VDD", MET1, 1.0, 0), ("BL", MET1, WIDTH - 0.1, BITLINE_Y),
                               ("BLB", MET1, WIDTH - 0.1, HEIGHT - BITLINE_Y), ("BLPRE_N", MET2, BLPRE_N_X, 3.0)):
         d.label(layer, x, y, text)
-
-
-def emit(layout, name, drawing):
-    cell = layout.create_cell(name)
-    for layer, x0, y0, x1, y1 in drawing.shapes:
-        cell.shapes(layout.layer(*layer)).insert(db.DBox(x0, y0, x1, y1))
-    for layer in {shape[0] for shape in drawing.shapes}:
-        index = layout.layer(*layer)
-        region = db.Region(cell.shapes(index))
-        region.merge()
-        cell.shapes(index).clear()
-        cell.shapes(index).insert(region)
-    for layer, x, y, text in drawing.labels:
-        cell.shapes(layout.layer(*TEXT[layer])).insert(db.DText(text, x, y))
-    return cell
 
 
 def make_cell(layout):

@@ -1,11 +1,9 @@
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
 sys.path.insert(0, str(Path(__file__).parent))
-from dh_bitcell import (AXIS, BITLINE_Y, BOUNDARY, DIFF, HEIGHT, LI, LICON, MET1, MET2, NSDM, NWELL, POLY, PSDM, TAP,
-                        TEXT, Drawing, new_layout)
+from dh_bitcell import (AXIS, BITLINE_Y, BOUNDARY, DIFF, HEIGHT, LI, MET1, MET2, NSDM, NWELL, POLY, PSDM, TAP, Drawing,
+                        column_contacts, emit, new_layout, rail_and_tap)
 
 # CELL FRAME
 # The OUTN half is drawn below the axis and mirrored above it as the OUTP half. The right edge
@@ -65,32 +63,9 @@ INPUTS = (
 )
 
 
-def column_contacts(d, x, y0, y1):
-    """A column of licons along a source or drain region, joined by li."""
-    first, last = y0 + 0.145, y1 - 0.145
-    count = int((last - first) / 0.34) + 1
-    pitch = round((last - first) / (count - 1) / 0.005) * 0.005 if count > 1 else 0
-    for index in range(count):
-        d.licon(x, first + index * pitch)
-    last = first + (count - 1) * pitch
-    d.box(LI, x - 0.085, first - 0.165, x + 0.085, last + 0.165)
-    return first - 0.165, last + 0.165
-
-
-def rail_and_tap(d):
-    d.box(MET1, 0, -0.24, WIDTH, 0.24)
-    d.box(TAP, 0.18, -0.205, WIDTH - 0.18, 0.205)
-    d.box(NSDM, 0, -0.33, WIDTH, 0.33)
-    d.box(LI, 0.23, -0.085, WIDTH - 0.23, 0.085)
-    for x in [0.4 + 0.5 * k for k in range(int((WIDTH - 0.8) / 0.5) + 1)]:
-        d.licon(x, 0)
-        d.mcon(x, 0)
-    d.via1(VDD_X, 0)
-
-
 def outn_half(d):
     """Devices and local wiring of the OUTN half, below the axis."""
-    rail_and_tap(d)
+    rail_and_tap(d, WIDTH, VDD_X)
 
     # PMOS: XMP3, XMP1, XMP5
     latch_top = PMOS_BOTTOM + 2.0
@@ -183,21 +158,6 @@ def inputs(d):
         d.via1(track_x, pad_y)
         d.box(MET1, INPUT_PAD_X, pad_y - 0.07, track_x, pad_y + 0.07)
         d.label(MET1, WIDTH - 0.1, entry_y, name)
-
-
-def emit(layout, name, drawing):
-    cell = layout.create_cell(name)
-    for layer, x0, y0, x1, y1 in drawing.shapes:
-        cell.shapes(layout.layer(*layer)).insert(db.DBox(x0, y0, x1, y1))
-    for layer in {shape[0] for shape in drawing.shapes}:
-        index = layout.layer(*layer)
-        region = db.Region(cell.shapes(index))
-        region.merge()
-        cell.shapes(index).clear()
-        cell.shapes(index).insert(region)
-    for layer, x, y, text in drawing.labels:
-        cell.shapes(layout.layer(*TEXT[layer])).insert(db.DText(text, x, y))
-    return cell
 
 
 def make_cell(layout):

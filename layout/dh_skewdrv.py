@@ -1,10 +1,8 @@
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
 sys.path.insert(0, str(Path(__file__).parent))
-from dh_bitcell import (BOUNDARY, DIFF, LI, MET1, NSDM, NWELL, POLY, PSDM, SKEW_Y, TAP, TEXT, Drawing, new_layout)
+from dh_bitcell import (BOUNDARY, DIFF, LI, MET1, NSDM, NWELL, POLY, PSDM, SKEW_Y, TAP, Drawing, emit, new_layout)
 
 # CELL FRAME
 # Half a tiling row of the array: VDD on the bottom edge, VSS on the top edge, OUT on the left
@@ -116,21 +114,6 @@ def build(d):
     d.box(BOUNDARY, 0, 0, WIDTH, HEIGHT)
     for text, x, y in (("VDD", 1.0, 0), ("VSS", 1.0, HEIGHT), ("OUT", 0.1, SKEW_Y), ("IN", WIDTH - 0.1, IN_PAD_Y)):
         d.label(MET1, x, y, text)
-
-
-def emit(layout, name, drawing):
-    cell = layout.create_cell(name)
-    for layer, x0, y0, x1, y1 in drawing.shapes:
-        cell.shapes(layout.layer(*layer)).insert(db.DBox(x0, y0, x1, y1))
-    for layer in {shape[0] for shape in drawing.shapes}:
-        index = layout.layer(*layer)
-        region = db.Region(cell.shapes(index))
-        region.merge()
-        cell.shapes(index).clear()
-        cell.shapes(index).insert(region)
-    for layer, x, y, text in drawing.labels:
-        cell.shapes(layout.layer(*TEXT[layer])).insert(db.DText(text, x, y))
-    return cell
 
 
 def make_cell(layout):

@@ -1,11 +1,9 @@
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
 sys.path.insert(0, str(Path(__file__).parent))
-from dh_bitcell import (BOUNDARY, DIFF, LI, LICON, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, PSDM, TAP,
-                        TEXT, VIA1, WIDTH, Drawing, new_layout)
+from dh_bitcell import (BOUNDARY, DIFF, LI, LICON, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA1,
+                        WIDTH, Drawing, emit, new_layout)
 
 POLY_RESISTOR = (66, 13)
 RESISTOR_IMPLANT = (86, 20)
@@ -135,18 +133,8 @@ def inner_rail(d, y, supply):
 
 def write(drawing, name, out, height):
     layout = new_layout()
-    cell = layout.create_cell(name)
     drawing.box(BOUNDARY, 0, 0, WIDTH, height)
-    for layer, x0, y0, x1, y1 in drawing.shapes:
-        cell.shapes(layout.layer(*layer)).insert(db.DBox(x0, y0, x1, y1))
-    for layer in {shape[0] for shape in drawing.shapes}:
-        index = layout.layer(*layer)
-        region = db.Region(cell.shapes(index))
-        region.merge()
-        cell.shapes(index).clear()
-        cell.shapes(index).insert(region)
-    for layer, x, y, text in drawing.labels:
-        cell.shapes(layout.layer(*TEXT[layer])).insert(db.DText(text, x, y))
+    emit(layout, name, drawing)
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
 
