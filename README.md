@@ -174,7 +174,9 @@ periphery's 1.5 minutes with its fault. The whole `.ci/run` took 21.9 minutes of
 CPU-minutes (user 130.3, sys 4.3, from `time`), against 35.8 minutes and 176 CPU-minutes on commit
 c6c0f97. The bitline fault no longer reruns the macro, and the macro and population decks factor with
 KLU, which ngspice did not use here without the option (a macro run at tt fell from 568 to 386 s
-outside CI, with the same figures). On two cores the CPU time alone would be about 67 minutes.
+outside CI, with the same figures). On two cores the CPU time alone would be about 67 minutes. After a refactor of the layout scripts that leaves every GDS
+unchanged, `.ci/run` in a clean clone on commit c6c1725 took 20.3 minutes and 124.1 CPU-minutes (user
+119.6, sys 4.5), with all three configurations SIGNOFF PASS and every figure equal to the run above.
 
 ## Use
 
