@@ -6,7 +6,7 @@ CELL_CONFIG := signoff/dhomark_cell.toml
 MACRO_CONFIG := signoff/dhomark_macro.toml
 PERIPHERY := dh_trigdrv dh_wldrv dh_skewdrv dh_blpre dh_colsa dh_outlatch
 
-.PHONY: all deps levels layout plots test signoff id check crossings flow clean
+.PHONY: all deps levels layout plots test signoff id check crossings macro-extracted flow clean
 all: cosim levels layout
 
 include mk/sequencer.mk
@@ -17,15 +17,32 @@ deps:
 
 levels:
 	$(PYTHON) levels/make_levels.py
-	git diff --exit-code -- levels/dh_array.spice levels/dh_macro.spice
+	git diff --exit-code -- levels/dh_array.spice levels/dh_macro.spice levels/dh_macro_sim.spice
 
-layout: build/gds/dh_bitcell.gds build/gds/dh_array.gds $(PERIPHERY:%=build/gds/%.gds)
+layout: build/gds/dh_bitcell.gds build/gds/dh_array.gds $(PERIPHERY:%=build/gds/%.gds) build/gds/dh_macro.gds \
+	build/lef/dh_macro.lef build/lef/dh_macro_pins.rst
 
 build/gds/dh_bitcell.gds: layout/dh_bitcell.py
 	$(KLAYOUT_PYTHON) layout/dh_bitcell.py $@
 
 build/gds/dh_array.gds: layout/dh_array.py layout/dh_bitcell.py
 	$(KLAYOUT_PYTHON) layout/dh_array.py $@
+
+# The macro: the array and the periphery leaves placed by abutment, with the straps between them.
+build/gds/dh_macro.gds: layout/dh_macro.py layout/slices.py layout/dh_bitcell.py dhomark/wiring.py \
+		build/gds/dh_array.gds $(PERIPHERY:%=build/gds/%.gds)
+	$(KLAYOUT_PYTHON) layout/dh_macro.py build/gds $@
+
+# Its LEF, written by Magic from the GDS.
+build/lef/dh_macro.lef: build/gds/dh_macro.gds layout/dh_macro_lef.tcl
+	mkdir -p build/lef
+	GDS=$(abspath $<) LEF=$(abspath $@) magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dh_macro_lef.tcl > build/lef/dh_macro.log 2>&1
+	test -s $@
+
+# The datasheet's pin table, from the LEF; doc/ holds its copy, which signoff compares with this one.
+build/lef/dh_macro_pins.rst: build/lef/dh_macro.lef layout/lef_pins.py
+	$(PYTHON) layout/lef_pins.py $< $@
 
 build/gds/dh_%.gds: layout/dh_%.py layout/dh_bitcell.py
 	$(KLAYOUT_PYTHON) $< $@
@@ -37,6 +54,8 @@ plots: deps layout
 	$(KLAYOUT_PYTHON) layout/slices.py build/gds build/gds/plots
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/gds/plots/dh_column_slice.gds doc/dh_column_slice.png --pixels 900 --bar 2
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/gds/plots/dh_row_slice.gds doc/dh_row_slice.png --pixels 1400 --bar 5
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/gds/dh_macro.gds doc/dh_macro_layout.png --pixels 1000 --bar 20
+	cp build/lef/dh_macro_pins.rst doc/dh_macro_pins.rst
 	$(PYTHON) doc/plots.py build/signoff/dhomark/spec doc
 
 # The sequencer through the stock OpenROAD flow into build/flow, with its timing and routing figures.
@@ -67,6 +86,22 @@ check: deps all test
 crossings: deps all
 	-signoff run crossings/dhomark_crossings.toml
 	$(PYTHON) crossings/record.py build/signoff/dhomark_crossings crossings/record.md
+
+# Outside CI: the macro deck on the flat extraction of the whole drawn macro (ring, leaves, straps;
+# capacitance only, see extracted/dhomark_extracted.toml) at tt and sf with two mismatch samples. One extraction of a copy of the GDS names the
+# deck's probes (the deck is written from benches/macro.sp) and is the netlist that the run simulates.
+# The decks' own view (dh_macro_sim) runs at the same corners beside it. The record keeps every row,
+# failed ones too; the steps' own status is ignored so that a failure is recorded.
+MACRO_EXTRACTED := build/macro_extracted
+macro-extracted: deps all
+	rm -rf $(MACRO_EXTRACTED) && mkdir -p $(MACRO_EXTRACTED)
+	cp build/gds/dh_macro.gds $(MACRO_EXTRACTED)/dh_macro.gds
+	-signoff extract -D netlist= --to $(MACRO_EXTRACTED) extracted/dhomark_extracted.toml dh_macro && \
+		$(PYTHON) benches/macro_flat.py $(MACRO_EXTRACTED)/dh_macro.spice $(MACRO_EXTRACTED)/macro.sp \
+		$(MACRO_EXTRACTED)/probes.json
+	-signoff run -j 4 extracted/dhomark_extracted.toml
+	-signoff sim -j 4 --corner tt,sf --samples 2 --out $(MACRO_EXTRACTED)/view $(CONFIG) macro
+	$(PYTHON) extracted/record.py build/signoff/dhomark_extracted extracted/record.md --work $(MACRO_EXTRACTED)
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
-* dh_macro with line loads, sequencer in d_cosim: one ID read, then the test mode on row 0
+* dh_macro_sim (the macro with its line loads), sequencer in d_cosim: one ID read, then the test mode on row 0
 .include $ROOT/levels/dh_array.spice
-.include $ROOT/levels/dh_macro.spice
+.include $ROOT/levels/dh_macro_sim.spice
 
 * SUPPLIES
 Vdd vdd_source 0 {vdd}
@@ -18,7 +18,7 @@ Bvmon vmon 0 V=v(vdd_source)
 * MACRO
 XM vdd 0 trig0 trig1 trig2 trig3 trig4 trig5 trig6 trig7 skl_en skr_en
 + wl_en0 wl_en1 wl_en2 wl_en3 wl_en4 wl_en5 wl_en6 wl_en7 blpre_n sae
-+ q0 q1 q2 q3 q4 q5 q6 q7 dh_macro
++ q0 q1 q2 q3 q4 q5 q6 q7 dh_macro_sim
 
 * SOLVER
 * Without this option ngspice factors with its sparse solver here: at tt the run took 568 s, 150 s of it

@@ -1,3 +1,14 @@
+"""Figures of one run of the macro deck.
+
+Usage: python3 benches/macro_post.py [--probes FILE]
+
+The deck's probes are named as in dh_macro_sim (xm.trign0_far, xm.xarray.xr0c0.vl, ...). A deck that
+simulates another view of the macro names them otherwise: --probes gives a JSON file whose "vectors"
+maps each such name to the vector that stands for it in that deck's rawfile (benches/macro_flat.py
+writes one for the flat extraction). Every other vector is the deck's own and keeps its name.
+"""
+import argparse
+import json
 import os
 import sys
 from pathlib import Path
@@ -22,6 +33,10 @@ IDLE_MARGIN = 1e-6
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--probes", type=Path, help="JSON file that renames the macro's probes")
+    arguments = parser.parse_args()
+    renamed = json.loads(arguments.probes.read_text())["vectors"] if arguments.probes else {}
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     vlogic = float(os.environ["SIGNOFF_VLOGIC"])
@@ -31,6 +46,7 @@ def main():
     threshold = vlogic / 2
 
     def vector(name):
+        name = renamed.get(name, name)
         if name not in plot:
             raise SystemExit(f"macro.raw holds no vector {name}")
         return plot[name]

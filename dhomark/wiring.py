@@ -14,6 +14,7 @@ RING = 1                   # ring cells at each end of a line
 # left edge and the skew drivers the right edge, on the skew lines' live ends.
 TRIGGER_DRIVER_HEIGHT = 61.67  # um, drawn dh_trigdrv
 WORD_DRIVER_HEIGHT = 4.95      # um, drawn dh_wldrv
+PIN_STUB = 0.385               # um, from the word-line driver's frame to the macro's edge past its n-well
 
 # ESTIMATES
 # The decks simulate the core without its ring, so the ring's metal and the straps between leaves
@@ -55,6 +56,12 @@ def word_line():
 def trigger_input():
     """TRIG from the macro's edge over the word-line driver to the trigger driver."""
     return Line(WORD_DRIVER_HEIGHT, WORD_DRIVER_HEIGHT)
+
+
+def control_strap():
+    """SAE or BLPRE_N: a straight strap from the macro's bottom edge to the lowest column slice."""
+    outside = PIN_STUB + WORD_DRIVER_HEIGHT + TRIGGER_DRIVER_HEIGHT + CELL_HEIGHT
+    return Line(outside, outside)
 
 
 def bitline():

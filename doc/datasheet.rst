@@ -46,7 +46,7 @@ Summary
      - 0.135 uA
      - ff, 1.98 V, 70 C
    * - Area
-     - about 0.024 mm2, estimated
+     - 0.0184 mm2 drawn macro (91.6 x 201.39 um), and the sequencer's 6026 um2 core beside it
      - see Area
 
 Pins
@@ -90,6 +90,16 @@ system sees are the sequencer's and the supply.
      - supply
      - 1.62 to 1.98 V; the benches feed the sequencer's drivers from a separate supply at the same
        voltage so that the energy counts the macro alone
+
+Macro pins
+~~~~~~~~~~
+
+The drawn macro, dh_macro, has its own pins, which the sequencer drives and reads. The table is
+written from the macro's LEF (Magic, from the GDS) by ``make layout``; signoff's LEF check finds every
+pin on its own net's metal and all other metal obstructed. The sequencer drives TRIG, WL_EN, SAE,
+BLPRE_N and the skew enables and reads Q; SAE and BLPRE_N each load all eight column slices.
+
+.. include:: dh_macro_pins.rst
 
 Timing
 ------
@@ -445,8 +455,9 @@ Area
 Every leaf is drawn at the array's pitch. The row slice (a trigger driver over a word-line driver)
 meets one 7.3 um tiling column of the array's row-line edge, the column slice (output latch, amplifier
 and precharge, from the outside in) one 13.4 um tiling row of its bitline edge, and the two skew
-drivers sit on the opposite bitline edge, where nothing else abuts. The slices are not assembled into
-the macro yet, so its area is the bounding box of these parts placed by abutment.
+drivers sit on the opposite bitline edge, where nothing else abuts. ``layout/dh_macro.py`` places them
+by abutment and draws the straps between them; the macro's area is signoff's area_um2 of the drawn
+dh_macro, which counts the half rails and wells that reach past the leaves' frames.
 
 .. list-table::
    :header-rows: 1
@@ -470,15 +481,12 @@ the macro yet, so its area is the bounding box of these parts placed by abutment
    * - Skew driver, dh_skewdrv
      - 52.9 um2 (7.9 x 6.7 um), two of them
      - drawn, DRC and LVS clean
-   * - Array, slices and skew drivers
-     - 18,380 um2 (91.6 x 200.6 um)
-     - bounding box of the drawn parts placed by abutment
+   * - Macro, dh_macro: array, slices, skew drivers and straps
+     - 18,447 um2 (91.6 x 201.39 um)
+     - drawn; DRC, LVS and LEF clean; the plan's budget is 0.025 mm2
    * - Sequencer
      - 6026 um2 core, 302 cells
-     - stock OpenROAD flow on sky130_fd_sc_hd, routed
-   * - Macro
-     - about 0.024 mm2, estimated
-     - the sum of the two above; the plan's budget is 0.025 mm2
+     - stock OpenROAD flow on sky130_fd_sc_hd, routed; a block of its own beside the macro
 
 Plots
 -----
@@ -505,6 +513,12 @@ Energy per bit and idle current at each corner.
 
 The bit cell's layout (devices, local interconnect, metal1 and metal2, and the capacitors' top plates
 outlined; the metal4 ground plane is hidden).
+
+.. image:: dh_macro_layout.png
+
+The whole macro (scale bar 20 um): the array with its dummy ring, the column slices on its left edge,
+the row slices under it, the two skew drivers on the right edge of the lowest core row, and the straps
+to the bottom edge; the metal4 ground plane is hidden.
 
 .. image:: dh_column_slice.png
 

@@ -198,9 +198,9 @@ Review of the built specification and of the next steps
 The built specification was reviewed on commit c6c0f97 (its clean-clone CI run, netlists, waveforms,
 ngspice's rusage of the macro deck and held-out reruns with another seed), and the plan's next steps
 were read by a fresh reviewer. The rows below are the findings that the drawn periphery answers. R9
-and M4 (the ID in use, its noise split, vote read and repeated screen) and R11 and M1 (the macro drawn
-whole, its LEF and its two netlist views) belong to the next steps and stay open; dh_macro stands on
-the pending list. Figures come from ``.ci/run`` in a clean clone with an empty HOME on commit
+and M4 (the ID in use, its noise split, vote read and repeated screen) belong to the next step and stay
+open; R11 and M1 (the macro drawn whole, its LEF and its two netlist views) are answered in the section
+that follows. Figures come from ``.ci/run`` in a clean clone with an empty HOME on commit
 5cd6861 (three configurations, five corners, two samples, every leaf extracted) unless a row
 names another run.
 
@@ -262,7 +262,8 @@ names another run.
        output on metal1 at the left edge at the skew line's height. The column slice's array edge
        (dh_blpre) holds no metal1 within 0.2 um of the two skew heights.
      - A probe of the GDS at each leaf's abutting edge (klayout, run once on commit 5cd6861, not in
-       CI). DRC and LVS of the assembled dh_macro in the next step.
+       CI). Since the assembly, DRC and LVS of dh_macro in every CI run: the skew drivers meet the
+       skew lines by abutment and the column slices touch neither.
    * - M3
      - Extracted drivers add about 560 devices to the macro, and vote and screen sequences in the macro
        deck would double its points.
@@ -274,3 +275,42 @@ names another run.
        minutes at tt, ss and sf (cap 25), a population run 3.4 at tt (cap 15), ``column_read`` and
        ``row_read`` under a minute (cap 2). In the CI run a macro run took 6.3 to 7.0 minutes.
      - ``.ci/run`` time and CPU in the README.
+
+The macro drawn whole
+---------------------
+
+The rows below are the findings that the assembled macro answers. Figures come from ``.ci/run`` in a
+clean clone with an empty HOME on commit CICOMMIT unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - Only the bit cell and the array were drawn; the macro's area (about 0.027 mm2 against 0.025) and
+       its pins were estimates, and the datasheet had no LEF.
+     - blocks integration
+     - ``layout/dh_macro.py`` places the array, the eight row and eight column slices and the two skew
+       drivers by abutment and draws the straight straps between them; Magic writes the LEF from the
+       GDS, and the datasheet's pin table is written from the LEF.
+     - signoff's dh_macro checks in ``dhomark_macro``: DRC (KLayout and Magic) and LVS clean, the LEF
+       check (size 91.6 by 201.39 um, 30 pins, no metal outside a PIN or OBS), area_um2 18,447
+       (0.0184 mm2); the committed pin table equals the built one (signoff's rebuilt check).
+   * - M1
+     - ``dh_macro.spice`` could not be both the drawn macro's LVS reference and the decks' netlist.
+     - blocks sign-off
+     - ``levels/make_levels.py`` writes ``dh_macro`` (dh_array with its ring, no ideal element) and
+       ``dh_macro_sim`` (dh_core, plus a pi section of stated wire on each line that leaves an
+       extracted leaf: the row lines with their whole series resistance, TRIG over the word-line driver,
+       WL over the trigger driver, the skew lines through the ring, the bitlines through the ring, and
+       SAE and BLPRE_N from the bottom edge to the column slices) from one instance list. The assembly
+       script stops if a strap it draws differs from the length that ``dhomark/wiring.py`` states.
+     - LVS of dh_macro (2,210 devices, 950 nets, unique match); ``tests/test_levels.py`` (joining each
+       estimated line's two ends and putting the ring back turns dh_macro_sim into dh_macro); ``make
+       macro-extracted`` compares the decks' view with the flat extraction of the drawn macro
+       (``extracted/record.md``).

@@ -333,3 +333,20 @@ five corners. t_ov is at its shortest at that crossing (0.374 to 0.427 ns in the
 overlap does not explain it; the cause has not been traced. No change has been tried yet, and the figure
 is on the pending list.
 
+
+The first macro assembly: TRIG's strap too close to the trigger driver's ground pad
+-------------------------------------------------------------------------------------
+
+The first ``layout/dh_macro.py`` drew TRIG over the word-line driver as wide as the trigger driver's own
+TRIG pad (0.28 um). Where the row slice is mirrored, that strap came 0.13 um from the trigger driver's
+VSS via pad, which reaches 0.16 um below the driver's frame: 8 m2.2 errors in KLayout and 48 in Magic,
+none of which either leaf's own DRC could see. The strap is now the array's line width (0.14 um),
+0.2 um clear of the pad, and DRC of dh_macro is clean.
+
+The macro's pins stopped short of its edge
+------------------------------------------
+
+With the boundary drawn around everything, the word-line drivers' n-well and rails reach 0.385 um
+below their frames, so the first LEF had the bottom-edge pins (TRIG, WL_EN, SAE, BLPRE_N, VSS) and the
+VDD rail 0.385 um inside the macro's edge, behind metal that the LEF obstructs. Each of those straps,
+and the VDD rail, now runs to the edge; the stub's length is in the stated wire of SAE and BLPRE_N.

@@ -10,24 +10,33 @@ either branch. A second generation with the skew on the other side exposes the c
 smaller than the skew, and the production tester masks those. The macro runs from 1.62 to 1.98 V and 0 to
 70 C with a 1 MHz clock, and a SystemVerilog sequencer reads the array row by row onto one serial output.
 
+The macro as drawn (`layout/dh_macro.py`, plot `doc/dh_macro_layout.png`), with the sequencer, a block of
+its own that the stock flow routes, beside it:
+
 ```
-        CLK RST_N START TEST                                          SDO BUSY
-              |                                                        ^
-   +----------v--------------------------------------------------------+------+
-   | dh_sequencer (SystemVerilog, sky130_fd_sc_hd)                            |
-   +---+-----------+------------+-----------+----------+-------------^--------+
-       | TRIG[7:0] | SKL_EN,    | WL_EN[7:0]| BLPRE_N  | SAE         | Q[7:0]
-       |           | SKR_EN     |           |          |             |
-   +---v-------+ +-v--------+ +-v--------+  |          |             |
-   |dh_trigdrv | |dh_skewdrv| |dh_wldrv  |  |          |             |
-   | x8        | | x2       | | x8       |  |          |             |
-   +---+-------+ +--+----+--+ +---+------+  |          |             |
-  TRIGN,TRIGP | SKL |    | SKR    | WL[7:0] |          |             |
-   +---v-----------v----v--------v---------v----------v-------------+--+
-   | dh_array: 8 x 8 dh_bitcell in a ring of dummy cells               |
-   |  per column: BL, BLB -> dh_blpre -> dh_colsa -> dh_outlatch -> Q   |
-   +-------------------------------------------------------------------+
-                                                      dh_macro (VDD, VSS)
+ y, um                        dh_macro: 91.6 x 201.39 um
+ 201.4 +------------+------------------------------------------+
+       |            | dummy ring                               |
+       | column     |  +------------------------------------+  |
+       | slices x8, |  | dh_array core: 8 x 8 dh_bitcell,   |  |
+       | one a      |  | 7.3 x 13.4 um each; row lines      |  |
+ Q[7:0]| tiling row:|  | (TRIGN, TRIGP, WL) run down to the |  |
+ <-----| dh_outlatch|<-| row slices, bitlines (BL, BLB) run |  |
+       | dh_colsa   |  | left to the column slices          |  |
+       | dh_blpre   |  +------------------------------------+  +----------+
+       |            |      SKL, SKR live ends, tiling row 1 <--|dh_skewdrv|<- SKL_EN
+       |            |                                          |  x2      |<- SKR_EN
+  67.0 +------------+------------------------------------------+----------+
+       | straps:    | row slices x8, one a tiling column:      |
+       | VSS, SAE,  |   dh_trigdrv (61.67 um) under the array  |
+       | BLPRE_N    |   dh_wldrv (4.95 um) under it            |
+     0 +------------+------------------------------------------+
+   x:  0   VSS SAE BLPRE_N  10.7    TRIG[7:0], WL_EN[7:0], VDD     83.7       91.6
+             ^   ^    ^               ^                                ^
+   +---------+---+----+---------------+--------------------------------+-----+
+   | dh_sequencer (SystemVerilog, sky130_fd_sc_hd), reads Q[7:0]              |
+   +--------------------------------------------------------------------------+
+      CLK RST_N START TEST in; SDO SDO_VALID BUSY DONE out
 ```
 
 ## Results
@@ -115,8 +124,24 @@ The cell's pitch is 7.3 x 13.4 um (97.8 um2, against the plan's 100 um2); signof
 its drawn extent, which counts the half rails and the ground-plane island that reach past the pitch.
 The array with its ring is 73 x 134 um, 9838 um2. In the same run every drawn leaf, the cell and the array have zero DRC errors and match their schematics in LVS (`dh_array` against `levels/dh_array.spice`), and signoff reports drawn extents of 455.4 um2 for dh_trigdrv, 41.4 for dh_wldrv, 58.6 for dh_skewdrv, 34.7 for dh_blpre, 77.9 for dh_colsa and 39.0 for dh_outlatch, each counting the half rails that reach past its pitch. The plots `doc/dh_bitcell_layout.png`,
 `doc/dh_column_slice.png` and `doc/dh_row_slice.png` are drawn from the GDS by `make plots`, the slices
-placed by abutment by `layout/slices.py`. The assembly of the macro, its LEF and its flat extraction
-are the next step.
+placed by abutment by `layout/slices.py`.
+
+`layout/dh_macro.py` assembles the macro from the GDS of the array and the leaves, with no router: the
+eight row slices under the array's bottom edge (each mirrored where its tiling column is), the eight
+column slices on its left edge, and the two skew drivers on the right edge of tiling row 1 (the SKR
+copy mirrored), all by abutment; then the straight straps that abutment leaves (WL over the trigger
+driver, TRIG over the word-line driver, SAE and BLPRE_N from the lowest column slice to the bottom edge,
+VSS from the column slices' rails and the row slices' rail to the array's ground, the word-line
+drivers' VDD rail to the array's), and the 30 ports labelled on metal at the outer edges. Magic writes
+its LEF (`layout/dh_macro_lef.tcl`), and `layout/lef_pins.py` turns the LEF's pins into the datasheet's
+pin table, both in `make layout`. The macro is 91.6 x 201.39 um, 18,447 um2 in signoff's dh_macro
+area_um2, against the plan's budget of 0.025 mm2 (sequencer not included). `levels/make_levels.py`
+writes its two netlists from one instance list: `dh_macro`, the LVS reference (dh_array with its ring,
+no ideal element), and `dh_macro_sim`, which the macro deck includes (dh_core without the ring, plus the
+stated wire of every line outside the extracted leaves, the strap lengths checked against the drawing by
+the assembly script). `tests/test_levels.py` shows that the two differ only by the ring and those
+elements. `make macro-extracted`, outside CI, runs the macro deck on the flat extraction of the drawn
+macro (see below).
 
 The two planted cell faults fail `cell_offset` at every corner in that run: the branch-width fault gives 3.64 to 6.02 of sigma, and the TRIGP strap slip (148 aF more coupling on VL) 0.155 to 0.287. Both faulted
 layouts pass DRC and LVS. The bitline swap, BL and BLB crossed inside the column amplifier in its
@@ -210,8 +235,8 @@ make and GNU time, and Python 3.11 with the packages of `requirements.txt`.
 | Path | Holds |
 |---|---|
 | `cells/` | one leaf block a file, hand-written SPICE with the reason for each size |
-| `levels/` | dh_array and dh_macro with the wire that no drawn leaf holds, generated by `make_levels.py` |
-| `layout/` | the klayout.db scripts that draw the bit cell, tile the array and draw the six periphery leaves, and the layout plots |
+| `levels/` | dh_array, dh_macro (the drawn macro's LVS reference) and dh_macro_sim (the decks' view, with the wire that no drawn leaf holds), generated by `make_levels.py` |
+| `layout/` | the klayout.db scripts that draw the bit cell, tile the array, draw the six periphery leaves and assemble the macro; the LEF script and its pin table; the layout plots |
 | `rtl/` | the sequencer |
 | `flow/` | the sequencer's configuration, constraints and run script for the stock OpenROAD flow |
 | `benches/` | the macro, column_read and row_read decks, the offset, population, cell_offset, logic and flow benches, the co-simulation harness, the ID printer of `make id`, and a hand-run driver bench (`trigdrv_overlap`) |
