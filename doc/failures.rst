@@ -350,3 +350,22 @@ With the boundary drawn around everything, the word-line drivers' n-well and rai
 below their frames, so the first LEF had the bottom-edge pins (TRIG, WL_EN, SAE, BLPRE_N, VSS) and the
 VDD rail 0.385 um inside the macro's edge, behind metal that the LEF obstructs. Each of those straps,
 and the VDD rail, now runs to the edge; the stub's length is in the stated wire of SAE and BLPRE_N.
+
+The macro's flat extraction with wire resistance would not simulate
+--------------------------------------------------------------------
+
+``make macro-extracted`` was first written for Magic's resistance extraction of the whole macro
+(``parasitics = "rc"``), so that the row lines would carry their drawn series resistance. The extraction
+took under a minute (53,600 wire resistors beside 41,500 capacitors), but none of the four runs of the
+macro deck on it (tt and sf, two samples) finished within 30 minutes, and a single run to 10 us of the
+93 us had not finished after 15 minutes, against 5 to 6 minutes for the decks' view. The target now
+extracts capacitance only, and its record says that its lines have no series resistance.
+
+That extraction still gave the drawn resistance from each line's driver to the node where its farthest
+cell joins it (read once from the netlist, not in CI): TRIGN 115 ohm, TRIGP 155, WL 224 and a bitline 259
+to 265, against the decks' stated 120.6, 120.6, 176.1 and 65.7 ohm. The stated figures count the metal
+alone; the drawn ones add the vias and contacts on the way, and on the bitline the jumpers through every
+cell. The stated estimates were not changed. The capacitance-only run, with no line resistance at all,
+gives t_ov within 0.03 ns of the decks' view (the record of ``make macro-extracted``), which suggests that
+the row lines' resistance moves t_ov by a few hundredths of a nanosecond; this was not run with the drawn
+figures. The bitline split at SAE, 1.67 V at sf, is far from its 0.2 V budget.

@@ -188,6 +188,30 @@ violations in 302 cells and 6026 um2 of core, with a worst slack of 0.772 ns at 
 0.094 ns at the fast one, both hold, with a 5% derate and 0.2 ns of clock uncertainty. The same-skew
 fault fails the testbench.
 
+### The whole macro extracted
+
+`make macro-extracted`, outside CI, extracts the drawn dh_macro flat (Magic, capacitance only: 2,852
+transistors with the ring and 11,241 capacitors), writes the macro deck for that netlist from
+`benches/macro.sp` (`benches/macro_flat.py`), runs it at tt and sf with two samples through
+`extracted/dhomark_extracted.toml`, runs the decks' view beside it, and writes `extracted/record.md`.
+Its run on commit 07fc717 took 13.9 minutes on four cores. Every figure agrees with the decks' view
+within its margin:
+
+| Figure | tt, flat | tt, decks' view | sf, flat | sf, decks' view |
+|---|---|---|---|---|
+| Bits matched, mask matched | 64, 8 | 64, 8 | 64, 8 | 64, 8 |
+| Energy per bit, pJ | 1.628 to 1.640 | 1.594 to 1.596 | 1.326 to 1.341 | 1.289 to 1.295 |
+| Idle current, uA | 0.0044 | 0.0036 | 0.0186 to 0.0188 | 0.0129 to 0.0133 |
+| t_ov at the far end of every row, ns | 0.426 to 0.491 | 0.441 to 0.492 | 0.506 to 0.601 | 0.519 to 0.594 |
+| Smallest bitline split at SAE, V | 1.860 to 1.861 | 1.867 to 1.870 | 1.671 to 1.672 | 1.676 to 1.677 |
+| Largest rise of a low latch node, V | 0.115 to 0.117 | 0.115 to 0.117 | 0.107 to 0.108 | 0.107 |
+
+The flat netlist holds the ring's leakage and the capacitance between leaves that the decks' view
+estimates, but no wire resistance: a run with Magic's resistance extraction did not finish within 30
+minutes (`doc/failures.rst`), so its t_ov is taken on whole lines. t_ov misses its window at sf in both
+views, as on the pending list. The two views draw mismatch in another order, so their IDs differ and
+they compare as two samples each.
+
 ### Run times
 
 In that run, on eight cores: macro 6.3 to 7.0 minutes a run (ngspice's rusage; cap 25), population 3.6
@@ -216,8 +240,9 @@ Both depend on `make deps`, which installs `requirements.txt` into the Python on
 gives bit i of the ID as cell 8 x row + column, and bit 0 is the first bit out of SDO; the mask's bit c
 is column c of row 0. In a fresh clone with an empty HOME on commit 5cd6861 it took 8.1 minutes, beside a CI run, and ended with `tt_sample_1: ID 0x3aedb780717f8c53, row-0 mask 0x21` and `tt_sample_2: ID 0xfa520f0ffce4efe4, row-0 mask 0xa0`. `make check` is the test command that CI runs through `.ci/run`. Other
 targets: `make layout` (GDS into `build/gds/`), `make flow` (the sequencer through the stock OpenROAD
-flow into `build/flow/`), `make plots` (the datasheet's plots, from the last `make check`) and `make
-crossings` (outside CI, about 10 minutes on eight cores).
+flow into `build/flow/`), `make plots` (the datasheet's plots, from the last `make check`), `make
+crossings` (outside CI, about 10 minutes on eight cores) and `make macro-extracted` (outside CI, about
+14 minutes on four cores).
 
 ## Tools
 
@@ -243,5 +268,6 @@ make and GNU time, and Python 3.11 with the packages of `requirements.txt`.
 | `dhomark/` | rawfile reading, log checks, trip searches, population counts, the model and its noise estimate, capacitance and wire figures |
 | `signoff/` | the three configurations, the locked limits and the pending list |
 | `crossings/` | the crossings configuration, its record and the script that writes it |
+| `extracted/` | the configuration of the macro deck on the flat extraction of the drawn macro, its record and the script that writes it |
 | `tests/` | unit tests, `cases/` (inputs written here) and `faults/` (planted bugs) |
 | `doc/` | datasheet, design review, design failures, and the plots with their script |
