@@ -457,7 +457,8 @@ meets one 7.3 um tiling column of the array's row-line edge, the column slice (o
 and precharge, from the outside in) one 13.4 um tiling row of its bitline edge, and the two skew
 drivers sit on the opposite bitline edge, where nothing else abuts. ``layout/dh_macro.py`` places them
 by abutment and draws the straps between them; the macro's area is signoff's area_um2 of the drawn
-dh_macro, which counts the half rails and wells that reach past the leaves' frames.
+dh_macro, which counts the half rails and wells that reach past the leaves' frames (``.ci/run`` in a
+clean clone on commit ae6b12b; the other rows' areas are unchanged since commit 5cd6861).
 
 .. list-table::
    :header-rows: 1

@@ -280,7 +280,7 @@ The macro drawn whole
 ---------------------
 
 The rows below are the findings that the assembled macro answers. Figures come from ``.ci/run`` in a
-clean clone with an empty HOME on commit CICOMMIT unless a row names another run.
+clean clone with an empty HOME on commit ae6b12b unless a row names another run.
 
 .. list-table::
    :header-rows: 1

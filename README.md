@@ -41,7 +41,7 @@ its own that the stock flow routes, beside it:
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone with an empty HOME on commit 5cd6861, which runs
+The figures below come from `.ci/run` in a clean clone with an empty HOME on commit ae6b12b, which runs
 `signoff run` whole on the three configurations (`signoff/dhomark.toml`, `signoff/dhomark_cell.toml` and
 `signoff/dhomark_macro.toml`). All three end SIGNOFF PASS. The corners are tt 1.8 V 27 C, ss 1.62 V 0 C,
 ff 1.98 V 70 C, sf 1.62 V 70 C and fs 1.98 V 0 C, with the passives following the process, and every row
@@ -80,7 +80,7 @@ over the two samples; none is a row of the specification):
 | t_ov at the far end of every row, ns | 0.3 to 0.5 | 0.441 to 0.492 | 0.510 to 0.581 | 0.390 to 0.461 | 0.519 to 0.594 | 0.369 to 0.409 | macro |
 | t_ov at the far cell of the drawn row slice, ns | 0.3 to 0.5 | 0.455 to 0.478 | 0.534 to 0.587 | 0.415 to 0.417 | 0.545 to 0.581 | 0.375 to 0.388 | row_read |
 | TRIGP falls after TRIGN, least lead, ns | at least 0 | 0.278 | 0.264 | 0.292 | 0.342 | 0.229 | macro |
-| Smallest bitline split at SAE, V | at least 0.2 | 1.869 | 1.688 | 1.973 | 1.678 | 2.055 | macro |
+| Smallest bitline split at SAE, V | at least 0.2 | 1.867 | 1.687 | 1.971 | 1.676 | 2.054 | macro |
 | Smallest bitline split, column slice alone, V | at least 0.2 | 1.719 | 1.568 | 1.873 | 1.562 | 1.881 | column_read |
 | Largest rise of a low latch node in a read, V | at most 0.3 | 0.117 | 0.096 | 0.145 | 0.107 | 0.129 | macro |
 | Lowest high level on Q, V | | 1.800 | 1.620 | 1.980 | 1.620 | 1.980 | macro |
@@ -135,7 +135,7 @@ VSS from the column slices' rails and the row slices' rail to the array's ground
 drivers' VDD rail to the array's), and the 30 ports labelled on metal at the outer edges. Magic writes
 its LEF (`layout/dh_macro_lef.tcl`), and `layout/lef_pins.py` turns the LEF's pins into the datasheet's
 pin table, both in `make layout`. The macro is 91.6 x 201.39 um, 18,447 um2 in signoff's dh_macro
-area_um2, against the plan's budget of 0.025 mm2 (sequencer not included). `levels/make_levels.py`
+area_um2 (that run), against the plan's budget of 0.025 mm2 (sequencer not included). `levels/make_levels.py`
 writes its two netlists from one instance list: `dh_macro`, the LVS reference (dh_array with its ring,
 no ideal element), and `dh_macro_sim`, which the macro deck includes (dh_core without the ring, plus the
 stated wire of every line outside the extracted leaves, the strap lengths checked against the drawing by
@@ -214,18 +214,18 @@ they compare as two samples each.
 
 ### Run times
 
-In that run, on eight cores: macro 6.3 to 7.0 minutes a run (ngspice's rusage; cap 25), population 3.6
-to 5.2 (cap 15), offset 0.9 to 1.2 (cap 10), flow 1.9 (cap 10), logic under a second (cap 5),
-cell_offset 14 to 22 s (cap 2), column_read 10 to 20 s and row_read 5 to 6 s (cap 2 each); the figures
-other than the macro's are taken from the run folders' file times. The spec group of `dhomark` took
-19.3 minutes and its fault 1 s, the cell's configuration 1.9 minutes with its two faults, and the
-periphery's 1.5 minutes with its fault. The whole `.ci/run` took 21.9 minutes of wall time and 134.6
-CPU-minutes (user 130.3, sys 4.3, from `time`), against 35.8 minutes and 176 CPU-minutes on commit
-c6c0f97. The bitline fault no longer reruns the macro, and the macro and population decks factor with
-KLU, which ngspice did not use here without the option (a macro run at tt fell from 568 to 386 s
-outside CI, with the same figures). On two cores the CPU time alone would be about 67 minutes. After a refactor of the layout scripts that leaves every GDS
-unchanged, `.ci/run` in a clean clone on commit c6c1725 took 20.3 minutes and 124.1 CPU-minutes (user
-119.6, sys 4.5), with all three configurations SIGNOFF PASS and every figure equal to the run above.
+In that run, on eight cores: macro 5.6 to 6.1 minutes a run (ngspice's analysis time; cap 25),
+population 3.1 to 4.9 (cap 15), offset 0.9 to 1.1 (cap 10), flow 1.8 (cap 10), logic under a second
+(cap 5), cell_offset 17 to 31 s (cap 2), column_read 12 to 27 s and row_read 6 to 11 s (cap 2 each);
+the figures other than the macro's are the spans of the run folders' file times. The spec group of `dhomark` took 18.1 minutes and its fault 2 s, the
+cell's configuration 2.0 minutes with its two faults, and the periphery's 2.3 minutes with the drawn
+macro's DRC, LVS, extraction and LEF and its fault. The whole `.ci/run` took 21.1 minutes of wall time
+and 127.2 CPU-minutes (user 122.5, sys 4.7, from `time`), against 35.8 minutes and 176 CPU-minutes on
+commit c6c0f97, before the periphery was drawn. The bitline fault no longer reruns the macro, and the
+macro and population decks factor with KLU, which ngspice did not use here without the option (a macro
+run at tt fell from 568 to 386 s outside CI, with the same figures). On two cores the CPU time alone
+would be about 64 minutes. Earlier runs: 21.9 minutes and 134.6 CPU-minutes on commit 5cd6861, 20.3
+and 124.1 on commit c6c1725.
 
 ## Use
 
