@@ -10,6 +10,7 @@ from pathlib import Path
 MODEL = "benches/logic/dh_array_model.sv"
 RTL = "rtl/dh_sequencer.sv"
 CELLS = "tests/cases/logic_array.mem"
+NOISY = "tests/cases/logic_noisy.mem"
 SHOWN_FAILURES = 40
 
 
@@ -91,9 +92,9 @@ def compile_test(root, out, test):
     return vvp
 
 
-def run_test(root, out, test, cells):
+def run_test(root, out, test, cells, noisy):
     vvp = compile_test(root, out, test)
-    result = subprocess.run(["vvp", "-n", str(vvp), f"+cells={cells}"], cwd=root,
+    result = subprocess.run(["vvp", "-n", str(vvp), f"+cells={cells}", f"+noisy={noisy}"], cwd=root,
                             capture_output=True, text=True)
     text = result.stdout + result.stderr
     (out / f"{test.top}.log").write_text(text)
@@ -122,22 +123,26 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Sequencer testbench and reset test in Icarus.")
     parser.add_argument("--root", default=".", help="project root")
     parser.add_argument("--cells", default=CELLS, help=f"array file, three bits N L R a cell (default {CELLS})")
+    parser.add_argument("--noisy", default=NOISY,
+                        help=f"noisy array file for the vote modes, five reads a skew state (default {NOISY})")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/logic"))
     args = parser.parse_args(argv)
 
     root = Path(args.root).resolve()
     out = Path(args.out).resolve()
     cells = (root / args.cells).resolve()
+    noisy = (root / args.noisy).resolve()
     try:
         for tool in ("iverilog", "vvp"):
             if shutil.which(tool) is None:
                 raise BenchError(f"{tool} not found")
-        if not cells.is_file():
-            raise BenchError(f"array file {cells} is missing")
+        for path in (cells, noisy):
+            if not path.is_file():
+                raise BenchError(f"array file {path} is missing")
         out.mkdir(parents=True, exist_ok=True)
         figures = {}
         for test in TESTS:
-            text, found = run_test(root, out, test, cells)
+            text, found = run_test(root, out, test, cells, noisy)
             show(text)
             figures.update(found)
     except BenchError as error:

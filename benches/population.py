@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from dhomark import counts, model, noise, wiring
+from dhomark import counts, model, noise, reliability, wiring
 from dhomark.bench import MONITOR, Conditions, chunk_seed, held_difference, prepare, run_batch, seeded_header
 from dhomark.rawfile import read_plot
 from dhomark.searches import nominal_searches
@@ -131,7 +131,8 @@ def noise_current(conditions, decisions):
 
     The latch integrates the branch difference from the precharge release until it
     has decided, so the noise bandwidth is 1/(2 t_d) of that integration time, with
-    t_d the median over the reference run's cells. Flicker noise counts down to 1 Hz.
+    t_d the median over the reference run's cells. noise_na counts flicker down to 1 Hz;
+    the split at the read spacing counts it down to 1/(2 x ten years), the slow part.
     The cell holds no kit poly resistor, whose noise ngspice may leave out; a netlist
     that does would make this estimate suspect, so it stops the run.
     """
@@ -140,7 +141,8 @@ def noise_current(conditions, decisions):
         raise SystemExit(f"dh_bitcell holds {resistors} poly resistors; check that they make noise before using .noise")
     decision = float(np.median(decisions))
     frequency, density = noise.simulate(conditions, *REFERENCE)
-    return noise.integrate(frequency, density, noise.BAND_LOW, 1 / (2 * decision)), decision
+    top = 1 / (2 * decision)
+    return noise.integrate(frequency, density, noise.BAND_LOW, top), noise.split(frequency, density, top), decision
 
 
 def print_model(nominal, parameters, flagged, flips, missed, flip_fraction, decision):
@@ -182,6 +184,65 @@ def print_model(nominal, parameters, flagged, flips, missed, flip_fraction, deci
     print(f"# model: {model.DRAWS} draws of the flagged fraction in {draw_time * 1e3:.0f} ms")
 
 
+def print_use(parameters, parts):
+    """Figures of the ID in use, from the noise split at the read spacing; every one is an estimate."""
+    started = time.perf_counter()
+    vote = reliability.VOTE
+    slow_share = parts.slow ** 2 / parts.total ** 2
+    white_share = parts.white ** 2 / parts.fast ** 2
+    print(f"noise_fast_na_estimate = {parts.fast * 1e9:.1f}")
+    print(f"noise_slow_na_estimate = {parts.slow * 1e9:.1f}")
+    print(f"noise_white_na_estimate = {parts.white * 1e9:.1f}")
+    print(f"noise_slow_share_estimate = {slow_share:.3f}")
+    print(f"noise_white_share_estimate = {white_share:.3f}")
+    print(f"# estimates from .noise at V_S, 1.8 V, 27 C: fast from {noise.SPLIT / 1e3:.1f} kHz (1/(2 x 8 us)) to "
+          f"1/(2 t_d), slow from {noise.FIELD_LOW:.3g} Hz (1/(2 x ten years)) to {noise.SPLIT / 1e3:.1f} kHz; "
+          f"white part {parts.white_density * 1e12:.1f} pA/sqrt(Hz) (median over the decade below 1/(2 t_d), "
+          f"capped by the density) over the fast band; shares are of the power")
+    print(f"# dominant part: {'slow' if slow_share > 0.5 else 'fast'} noise; the fast part is mostly "
+          f"{'white' if white_share > 0.5 else 'flicker'}")
+
+    population = reliability.Population(parameters, parts.fast, parts.slow)
+    one = population.figures(reads=1, screens=1)
+    voted = population.figures(reads=vote, screens=1)
+    repeated = population.figures(reads=vote, screens=vote)
+    repeated_one = population.figures(reads=1, screens=vote)
+    print(f"flagged_screen_estimate = {one.flagged:.4f}")
+    print(f"coverage_screen_estimate = {one.coverage:.5f}")
+    print(f"flagged_repeated_estimate = {repeated.flagged:.4f}")
+    print(f"coverage_repeated_estimate = {repeated_one.coverage:.5f}")
+    print(f"# screens with noise at the tester: one test mode, and {vote} with the mask the OR of their XORs; "
+          f"coverage is the share of one-read field errors against the tester's reference on flagged cells")
+    for name, figures, reads in (("one", one, 1), ("vote", voted, vote), ("vote_repeated", repeated, vote)):
+        bits = round(figures.kept_bits)
+        print(f"masked_error_{name}_estimate = {figures.error:.3e}")
+        print(f"id_error_{name}_estimate = {reliability.id_error(figures.error, figures.kept_bits):.3e}")
+        print(f"misidentified_{name}_estimate = "
+              f"{reliability.misidentification(bits, figures.error, figures.ones):.3e}")
+    print(f"kept_bits_estimate = {one.kept_bits:.2f}")
+    print(f"kept_bits_repeated_estimate = {repeated.kept_bits:.2f}")
+    print(f"# one: one read, one screen; vote: majority of {vote} reads (tester's reference alike), one screen; "
+          f"vote_repeated: the vote with the repeated screen. masked_error is p of a kept bit, id_error "
+          f"1 - (1 - p)^kept, misidentified the union bound over {reliability.NODES - 1} other nodes by the "
+          f"nearest Hamming distance over the {round(one.kept_bits)} or {round(repeated.kept_bits)} kept bits, "
+          f"ties counted as errors")
+
+    found = reliability.skew_for_id_error(population)
+    if found is None:
+        print(f"# no skew up to {reliability.SCALE_LIMIT} times this run's reaches an ID error of "
+              f"{reliability.TARGET_ID_ERROR:g} with the vote read and the repeated screen")
+    else:
+        scale, figures = found
+        print(f"skew_needed_scale_estimate = {scale:.3f}")
+        skew = 0.5 * (abs(parameters.skew_left) + abs(parameters.skew_right))
+        print(f"skew_needed_na_estimate = {scale * skew * 1e9:.0f}")
+        print(f"flagged_at_skew_needed_estimate = {figures.flagged:.4f}")
+        print(f"# skew (mean of left and right) at which the vote read with the repeated screen errs "
+              f"{reliability.TARGET_ID_ERROR:g} per ID read, and the repeated screen's flagged fraction there")
+    print(f"# figures of the ID in use: numerical integration, no draws, in "
+          f"{(time.perf_counter() - started) * 1e3:.0f} ms")
+
+
 def main():
     conditions = Conditions.from_environment()
     prepare(conditions.folder)
@@ -210,7 +271,7 @@ def main():
     # Sigma from this run's own held cells, held at V_S as the offset bench holds its
     # population; offset and skew from the offset bench's trip searches on the nominal cell,
     # the skew as the trip shift.
-    noise_rms, decision = noise_current(conditions, decisions)
+    noise_rms, noise_parts, decision = noise_current(conditions, decisions)
     parameters = model.Parameters.from_trips(difference.std(ddof=1), nominal.trips["none"], nominal.trips["left"],
                                              nominal.trips["right"], noise_rms)
 
@@ -226,6 +287,7 @@ def main():
     print(f"agreement = {counts.agreement(results['reference'], difference, -1):.4f}")
     print(f"# worst single corner: {worst_name}")
     print_model(nominal, parameters, float(flags.mean()), int(flipped.sum()), missed, float(flipped.mean()), decision)
+    print_use(parameters, noise_parts)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,6 @@
+import math
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -7,8 +9,12 @@ from .bench import BIAS_CELL, MONITOR, nominal_header, run_batch
 from .rawfile import RawfileError, read_plot
 from .readout import crossings
 
-SWEEP = (20, 1.0, 1e11)    # points a decade, first and last frequency
-BAND_LOW = 1.0             # Hz; slower flicker acts like drift between reads
+SWEEP = (20, 1e-9, 1e11)   # points a decade, first and last frequency; reaches FIELD_LOW
+BAND_LOW = 1.0             # Hz; lower edge of noise_na, the figure of the first noise estimate
+READ_SPACING = 8e-6        # s between the generations of one read (the vote's reads)
+FIELD_INTERVAL = 10 * 365.25 * 86400    # s, a stated ten years between the tester and the field
+SPLIT = 1 / (2 * READ_SPACING)          # Hz; faster noise changes from one read to the next
+FIELD_LOW = 1 / (2 * FIELD_INTERVAL)    # Hz; slower noise is the same at the tester and in the field
 POLY_RESISTOR = re.compile(r"\bsky130_fd_pr__res_\w*(poly|_po)\w*", re.IGNORECASE)
 
 
@@ -105,6 +111,44 @@ def integrate(frequency, density, low, high):
     exponent = np.where(flat, 1.0, slope + 1)
     pieces = np.where(flat, p0 * f0 * np.log(f1 / f0), p0 * f0 / exponent * ((f1 / f0) ** exponent - 1))
     return float(np.sqrt(pieces.sum()))
+
+
+@dataclass(frozen=True)
+class Split:
+    """Noise of one decision band split at the read spacing, in amperes rms (estimates)."""
+    fast: float            # SPLIT to the band's top: fresh in every read
+    slow: float            # FIELD_LOW to SPLIT: fixed over the reads, fresh between tester and field
+    white: float           # the density's white part over the fast band, capped by the density
+    white_density: float   # A/sqrt(Hz)
+
+    @property
+    def total(self):
+        return math.hypot(self.fast, self.slow)
+
+
+def white_density(frequency, density, high):
+    """White part of the density: its median over the decade below `high`.
+
+    There flicker has fallen to about a hundredth of the power, and the median keeps the
+    roll-off near `high` from setting the figure.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    inside = (frequency >= high / 10) & (frequency <= high)
+    if np.count_nonzero(inside) < 3:
+        raise NoiseError(f"fewer than three points of the sweep in [{high / 10:.3g}, {high:.3g}] Hz")
+    return float(np.median(density[inside]))
+
+
+def split(frequency, density, high, low=FIELD_LOW, middle=SPLIT):
+    """Fast, slow and white noise of the band [low, high] split at `middle`."""
+    if not low < middle < high:
+        raise NoiseError(f"split {middle:.3g} Hz is not inside [{low:.3g}, {high:.3g}] Hz")
+    white = white_density(frequency, density, high)
+    # The white part follows the density where it rolls off below the plateau, so it never exceeds the fast part.
+    floor = np.minimum(np.asarray(density, dtype=float), white)
+    return Split(fast=integrate(frequency, density, middle, high), slow=integrate(frequency, density, low, middle),
+                 white=integrate(frequency, floor, middle, high), white_density=white)
 
 
 def crossing(time, wave, level, after=0.0, rising=True):

@@ -369,3 +369,21 @@ cell. The stated estimates were not changed. The capacitance-only run, with no l
 gives t_ov within 0.03 ns of the decks' view (the record of ``make macro-extracted``), which suggests that
 the row lines' resistance moves t_ov by a few hundredths of a nanosecond; this was not run with the drawn
 figures. The bitline split at SAE, 1.67 V at sf, is far from its 0.2 V budget.
+
+Icarus refused the logic bench's table of expected counts
+---------------------------------------------------------
+
+The first logic bench for the vote read held its expected per-read counts in an unpacked-array
+localparam, which Icarus 13 refuses ("sorry: unpacked array parameters are not supported yet"). The
+bench now computes them with small functions.
+
+The noise split went against the review's expectation
+-----------------------------------------------------
+
+The design review (M4) expected the branches' noise to be mostly flicker, with thermal noise about
+0.2 uA of 2.09 uA at sf and about half of the power below the read spacing. With the .noise sweep taken
+down to 1/(2 x ten years), the population bench gives at sf 2.0 uA fast (62.5 kHz up to the decision
+band) and 0.65 uA slow, a slow power share of 7 to 10% at tt and sf, and a white part of about 1.7 uA
+at sf, 71 to 82% of the fast power. The 0.2 uA figure does not hold for this cell's decision band. The
+vote read and the repeated screen therefore average most of the noise, and the model's figures, not
+the review's draw, set the goals.

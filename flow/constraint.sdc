@@ -11,7 +11,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # PORT GROUPS
-set tester_inputs [get_ports {start test rst_n}]
+set tester_inputs [get_ports {start test vote rst_n}]
 set column_inputs [get_ports {q[*]}]
 set macro_outputs [get_ports {trig[*] skl_en skr_en wl_en[*] blpre_n sae}]
 set tester_outputs [get_ports {sdo sdo_valid busy done}]
@@ -24,8 +24,8 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [concat $tester_inputs 
 set_load 0.02 [concat $macro_outputs $tester_outputs]
 
 # TESTER INPUTS
-# start, test and rst_n come from the tester's flip-flops on the rising edge. They can move 1 ns
-# after that edge at the earliest, and have settled within a fifth of the period. rst_n is
+# start, test, vote and rst_n come from the tester's flip-flops on the rising edge. They can move
+# 1 ns after that edge at the earliest, and have settled within a fifth of the period. rst_n is
 # asynchronous, so these delays set its recovery and removal checks.
 set_input_delay -clock clk -max [expr {0.2 * $period}] $tester_inputs
 set_input_delay -clock clk -min 1.0 $tester_inputs

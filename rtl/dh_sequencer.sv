@@ -5,6 +5,7 @@ module dh_sequencer (
     input  logic       rst_n,
     input  logic       start,
     input  logic       test,
+    input  logic       vote,        // sampled with start, as test
     input  logic [7:0] q,
     output logic [7:0] trig,
     output logic       skl_en,
@@ -35,9 +36,26 @@ module dh_sequencer (
 
   localparam logic [3:0] NORMAL_LAST = 4'd7;
   localparam logic [3:0] TEST_LAST   = 4'd13;
+  localparam logic [3:0] VOTE_LAST   = 4'd4;    // one generation, trig low one cycle between two
+
+  // VOTE
+  // Reads of a row in the vote modes: generations in the vote read, skew pairs in the screen.
+  // Each counter holds at most N - 1, since the last read is added as it arrives.
+  localparam int          N        = 5;
+  localparam int          COUNT_W  = $clog2(N);
+  localparam int          MAJORITY = (N + 1) / 2;
+  localparam logic [COUNT_W-1:0] REP_LAST = COUNT_W'(N - 1);
 
   logic       running;             // rows still to generate
   logic       test_mode;
+  logic       vote_mode;
+  logic [COUNT_W-1:0] rep;         // generation or skew pair within the row in the vote modes
+  logic [COUNT_W-1:0] rep_last;
+  logic               last_rep;
+  logic [7:0][COUNT_W-1:0] counts; // per column: ones (vote read) or differing pairs (screen)
+  logic [7:0]         read_bits;     // this read: q, or q XOR the left read in test mode
+  logic [7:0]         row_bits;      // the row's result, as loaded into the shifter
+  logic               count_read;
   logic [2:0] row;
   logic [3:0] step;
   logic [3:0] last_step;
@@ -77,8 +95,11 @@ module dh_sequencer (
     end
   end
 
-  assign last_step    = test_mode ? TEST_LAST : NORMAL_LAST;
-  assign load_shifter = running && action == CAPTURE;
+  assign last_step    = test_mode ? TEST_LAST : vote_mode ? VOTE_LAST : NORMAL_LAST;
+  assign rep_last     = vote_mode ? REP_LAST : '0;
+  assign last_rep     = rep == rep_last;
+  assign count_read   = running && action == CAPTURE && !last_rep;
+  assign load_shifter = running && action == CAPTURE && last_rep;
   assign sdo          = shifter[0];
 
   // ROW AND STEP COUNTERS
@@ -86,19 +107,28 @@ module dh_sequencer (
     if (!rst_n) begin
       running   <= 1'b0;
       test_mode <= 1'b0;
+      vote_mode <= 1'b0;
       row       <= 3'd0;
       step      <= 4'd0;
+      rep       <= '0;
     end else if (start && !busy) begin
       running   <= 1'b1;
       test_mode <= test;
+      vote_mode <= vote;
       row       <= 3'd0;
       step      <= 4'd0;
+      rep       <= '0;
     end else if (running) begin
       if (step == last_step) begin
         step <= 4'd0;
-        row  <= row + 3'd1;
-        if (row == 3'd7)
-          running <= 1'b0;
+        if (last_rep) begin
+          rep <= '0;
+          row <= row + 3'd1;
+          if (row == 3'd7)
+            running <= 1'b0;
+        end else begin
+          rep <= rep + 1'b1;
+        end
       end else begin
         step <= step + 4'd1;
       end
@@ -140,6 +170,36 @@ module dh_sequencer (
     end
   end
 
+  // VOTE COUNTERS
+  // The vote read counts each column's ones, the repeated screen the pairs whose reads differ.
+  // The last read of the row is added combinationally: its majority, or the OR of the XORs
+  // (a count above zero), goes to the shifter and the counters clear for the next row.
+  assign read_bits = test_mode ? q ^ read_left : q;
+
+  always_comb begin
+    for (int c = 0; c < 8; c++) begin
+      if (!vote_mode)
+        row_bits[c] = read_bits[c];
+      else if (test_mode)
+        row_bits[c] = counts[c] != '0 || read_bits[c];
+      else
+        row_bits[c] = {1'b0, counts[c]} + (COUNT_W + 1)'(read_bits[c]) >= (COUNT_W + 1)'(MAJORITY);
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int c = 0; c < 8; c++)
+        counts[c] <= '0;
+    end else if ((start && !busy) || load_shifter) begin
+      for (int c = 0; c < 8; c++)
+        counts[c] <= '0;
+    end else if (count_read) begin
+      for (int c = 0; c < 8; c++)
+        counts[c] <= counts[c] + COUNT_W'(read_bits[c]);
+    end
+  end
+
   // SERIAL OUTPUT
   // Bits leave column 0 first. Zeros are shifted in, so sdo returns low after the last bit.
   always_ff @(posedge clk or negedge rst_n) begin
@@ -156,7 +216,7 @@ module dh_sequencer (
       end
 
       if (load_shifter) begin
-        shifter     <= test_mode ? q ^ read_left : q;
+        shifter     <= row_bits;
         shifts_left <= 3'd7;
         sdo_valid   <= 1'b1;
       end else if (shifts_left != 3'd0) begin

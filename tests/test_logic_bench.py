@@ -1,4 +1,5 @@
 import importlib.util
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -115,6 +116,8 @@ def test_same_skew_fault_is_counted(tmp_path, capsys):
     for part in ("rtl", "benches/logic"):
         shutil.copytree(ROOT / part, copy / part)
     shutil.copy(ROOT / "benches" / "logic.py", copy / "benches")
+    (copy / "tests" / "cases").mkdir(parents=True)
+    shutil.copy(ROOT / logic.NOISY, copy / logic.NOISY)
     patch = ROOT / "tests" / "faults" / "same_skew.patch"
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
     cells = write_cells(tmp_path / "array.mem")
@@ -144,4 +147,65 @@ def test_damaged_array_file_fails(tmp_path, damage):
         lines[10] = "1x0"
     (tmp_path / "array.mem").write_text("\n".join(lines) + "\n")
     assert logic.main(["--root", str(ROOT), "--cells", str(tmp_path / "array.mem"),
+                       "--out", str(tmp_path)]) == 1
+
+
+def patched_copy(tmp_path, name):
+    copy = tmp_path / "copy"
+    for part in ("rtl", "benches/logic"):
+        shutil.copytree(ROOT / part, copy / part)
+    shutil.copy(ROOT / "benches" / "logic.py", copy / "benches")
+    (copy / "tests" / "cases").mkdir(parents=True)
+    shutil.copy(ROOT / logic.NOISY, copy / logic.NOISY)
+    shutil.copy(ROOT / logic.CELLS, copy / logic.CELLS)
+    patch = ROOT / "tests" / "faults" / f"{name}.patch"
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
+    return copy
+
+
+@needs_icarus
+def test_vote_last_fault_is_counted(tmp_path, capsys):
+    copy = patched_copy(tmp_path, "vote_last")
+    assert logic.main(["--root", str(copy), "--out", str(tmp_path / "run")]) == 0
+    out = capsys.readouterr().out
+    failures = int(out.split("failures = ")[1].split()[0])
+    assert failures > 0
+    assert not re.search(r"^vote read: 64 of 64 bits as expected", out, re.MULTILINE)
+    # The fault touches the vote read only
+    for label in ("repeated screen", "ID read", "mask read"):
+        assert re.search(rf"^{label}: 64 of 64 bits as expected", out, re.MULTILINE)
+
+
+@needs_icarus
+def test_vote_modes_run_on_noisy_cells(tmp_path, capsys):
+    assert logic.main(["--root", str(ROOT), "--out", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "failures = 0\n" in out
+    noisy = int(re.search(r"logic_noisy.mem, \d+ marginal, (\d+) noisy", out).group(1))
+    assert noisy >= 8
+    for label in ("vote read", "repeated screen", "vote read after an ID read",
+                  "repeated screen after a mask read"):
+        assert f"{label}: 64 of 64 bits as expected" in out
+
+
+@needs_icarus
+def test_missing_noisy_file_fails(tmp_path):
+    assert logic.main(["--root", str(ROOT), "--noisy", str(tmp_path / "none.mem"),
+                       "--out", str(tmp_path)]) == 1
+
+
+@needs_icarus
+@pytest.mark.parametrize("damage", ["group", "blank", "digit"])
+def test_damaged_noisy_file_fails(tmp_path, damage):
+    lines = (ROOT / logic.NOISY).read_text().splitlines()
+    data = [i for i, line in enumerate(lines) if not line.startswith("//")]
+    line = lines[data[5]]
+    if damage == "group":
+        lines[data[5]] = line[:-1]
+    elif damage == "blank":
+        lines[data[5]] = line.replace(" ", "", 1) + "0"
+    else:
+        lines[data[5]] = "2" + line[1:]
+    (tmp_path / "noisy.mem").write_text("\n".join(lines) + "\n")
+    assert logic.main(["--root", str(ROOT), "--noisy", str(tmp_path / "noisy.mem"),
                        "--out", str(tmp_path)]) == 1

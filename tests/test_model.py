@@ -250,3 +250,156 @@ def test_cases_refuse_a_draw_without_enough_marginal_cells():
         model.check_cases(cases)
     cases[[60, 30], 2] = 1
     assert model.check_cases(cases).size == 8
+
+
+# THE ID IN USE
+
+from itertools import product  # noqa: E402
+
+from dhomark import reliability  # noqa: E402
+
+
+def test_normal_cdf_tails():
+    lower, upper = reliability.normal_cdf(np.array([0.0, 1.0, -5.0, 9.0]))
+    assert lower == pytest.approx([0.5, phi(1.0), 2.866515718791939e-07, 1.0], rel=1e-12)
+    assert upper[3] == pytest.approx(1.1285884059538408e-19, rel=1e-9)     # 1 - Phi(9), kept in its own tail
+
+
+@pytest.mark.parametrize("one", [0.0, 0.01, 0.3, 0.5, 0.9])
+def test_vote_of_five_is_the_binomial_tail(one):
+    ones, zeros = reliability.majority(one, 1 - one, 5)
+    expected = sum(math.comb(5, k) * one ** k * (1 - one) ** (5 - k) for k in (3, 4, 5))
+    assert ones == pytest.approx(expected, abs=1e-15)
+    assert ones + zeros == pytest.approx(1.0)
+
+
+def test_vote_needs_an_odd_count():
+    with pytest.raises(ValueError):
+        reliability.majority(0.5, 0.5, 4)
+
+
+def test_noiseless_population_makes_no_errors():
+    population = reliability.Population(parameters(skew=0.3, offset=0.1), 0.0, 0.0)
+    for reads, screens in ((1, 1), (5, 1), (5, 5)):
+        figures = population.figures(reads, screens)
+        assert figures.error == 0.0
+        assert figures.coverage == 1.0
+        assert figures.flagged == pytest.approx(phi(0.4) - phi(-0.2), abs=2e-3)
+
+
+def test_flagged_fraction_without_noise_matches_the_draws():
+    population = reliability.Population(parameters(skew=0.3), 0.0, 0.0)
+    assert population.figures().flagged == pytest.approx(math.erf(0.3 / math.sqrt(2)), abs=2e-3)
+
+
+@pytest.mark.parametrize("value", [0.0, 0.05, 0.2])
+def test_one_cell_value_errs_as_the_normal_cdf_says(value):
+    # Every cell holds `value`; tester and field read it with independent fast noise, so a kept
+    # bit errs with 2 c (1 - c), c = Phi(value / sigma_f), and the vote with 2 V (1 - V).
+    one_value = Parameters(sigma=1e-6, offset=value, skew_left=-0.3, skew_right=0.3, noise=0.0)
+    population = reliability.Population(one_value, 0.1, 0.0)
+    c = phi(value / 0.1)
+    vote = sum(math.comb(5, k) * c ** k * (1 - c) ** (5 - k) for k in (3, 4, 5))
+    assert population.figures(1).error == pytest.approx(2 * c * (1 - c), rel=1e-6)
+    assert population.figures(5).error == pytest.approx(2 * vote * (1 - vote), rel=1e-6)
+    a, b = phi((value - 0.3) / 0.1), phi((value + 0.3) / 0.1)
+    kept = a * b + (1 - a) * (1 - b)
+    assert population.figures(1, 1).flagged == pytest.approx(1 - kept, rel=1e-6)
+    assert population.figures(1, 5).flagged == pytest.approx(1 - kept ** 5, rel=1e-6)
+
+
+@pytest.mark.parametrize("value", [0.0, 0.1, 0.25])
+def test_slow_noise_alone_acts_like_drift(value):
+    # No fast noise and no skew: the tester and the field each see value + s, s ~ N(0, sigma_s),
+    # and differ with 2 Phi(v / sigma_s) (1 - Phi(v / sigma_s)), the vote no better.
+    one_value = Parameters(sigma=1e-6, offset=value, skew_left=0.0, skew_right=0.0, noise=0.0)
+    population = reliability.Population(one_value, 0.0, 0.2)
+    c = phi(value / 0.2)
+    for reads in (1, 5):
+        assert population.figures(reads).error == pytest.approx(2 * c * (1 - c), rel=2e-3)
+
+
+def test_repeated_screen_without_fast_noise_is_the_single_screen():
+    population = reliability.Population(parameters(skew=0.3), 0.0, 0.05)
+    assert population.figures(1, 5).flagged == pytest.approx(population.figures(1, 1).flagged, abs=1e-12)
+
+
+def test_integration_matches_seeded_draws():
+    # Moderate noise, so that 400,000 seeded draws give every figure to a few percent.
+    measured = Parameters(sigma=1.0, offset=0.1, skew_left=-0.2, skew_right=0.25, noise=0.0)
+    fast, slow, cells = 0.08, 0.06, 400_000
+    rng = np.random.default_rng(11)
+    x = rng.normal(0.1, 1.0, cells)
+    tester = x + rng.normal(0.0, slow, cells)
+    field = x + rng.normal(0.0, slow, cells)
+
+    def reads(value, count):
+        return (value[:, None] + rng.normal(0.0, fast, (cells, count)) > 0).mean(axis=1) > 0.5
+
+    def flags(screens):
+        left = tester[:, None] - 0.2 + rng.normal(0.0, fast, (cells, screens)) > 0
+        right = tester[:, None] + 0.25 + rng.normal(0.0, fast, (cells, screens)) > 0
+        return np.any(left != right, axis=1)
+
+    population = reliability.Population(measured, fast, slow)
+    for count, screens in ((1, 1), (5, 1), (5, 5)):
+        flagged = flags(screens)
+        errors = reads(tester, count) != reads(field, count)
+        figures = population.figures(count, screens)
+        assert figures.flagged == pytest.approx(flagged.mean(), abs=3e-3)
+        # within four Poisson sigmas of the count the integral expects
+        expected = figures.error * np.count_nonzero(~flagged)
+        assert abs(errors[~flagged].sum() - expected) < 4 * math.sqrt(expected) + 1
+        if count == 1:
+            assert figures.coverage == pytest.approx(flagged[errors].mean(), abs=0.02)
+
+
+def test_id_error():
+    assert reliability.id_error(0.5, 2) == pytest.approx(0.75)
+    assert reliability.id_error(0.0, 64) == 0.0
+    assert reliability.id_error(1e-9, 50) == pytest.approx(5e-8, rel=1e-6)
+
+
+def direct_misidentification(bits, error, ones, nodes):
+    """Every own error pattern against every pattern of differences to another node."""
+    differ = 2 * ones * (1 - ones)
+    total = 0.0
+    for own in product((0, 1), repeat=bits):
+        for other in product((0, 1), repeat=bits):
+            if sum(other) <= sum(own):
+                total += (error ** sum(own) * (1 - error) ** (bits - sum(own)) *
+                          differ ** sum(other) * (1 - differ) ** (bits - sum(other)))
+    return (nodes - 1) * total
+
+
+@pytest.mark.parametrize("bits, error, ones", [(3, 0.1, 0.3), (4, 0.01, 0.5), (5, 0.2, 0.45)])
+def test_misidentification_against_a_direct_sum(bits, error, ones):
+    assert reliability.misidentification(bits, error, ones, nodes=3) == \
+        pytest.approx(direct_misidentification(bits, error, ones, 3), rel=1e-12)
+
+
+def test_misidentification_of_an_errorless_read():
+    # Only a node whose ID equals this one's over every kept bit is taken for it.
+    assert reliability.misidentification(48, 0.0, 0.5) == pytest.approx(25 * 0.5 ** 48, rel=1e-12)
+    with pytest.raises(ValueError):
+        reliability.misidentification(47.5, 0.0, 0.5)
+
+
+def test_skew_search_meets_its_target():
+    measured = Parameters(sigma=1.0, offset=0.0, skew_left=-0.05, skew_right=0.05, noise=0.0)
+    population = reliability.Population(measured, 0.04, 0.03)
+    scale, figures = reliability.skew_for_id_error(population, target=1e-3)
+
+    def error_at(factor, screens=5):
+        found = population.figures(5, screens, reliability.scaled(measured, factor))
+        return reliability.id_error(found.error, found.kept_bits)
+
+    assert scale > 1
+    assert error_at(scale) <= 1e-3 < error_at(scale * 0.99)
+    assert figures.flagged == pytest.approx(population.figures(5, 5, reliability.scaled(measured, scale)).flagged)
+    assert figures.flagged > population.figures(5, 5).flagged
+
+
+def test_skew_search_reports_an_unreachable_target():
+    measured = Parameters(sigma=1.0, offset=0.0, skew_left=-0.001, skew_right=0.001, noise=0.0)
+    assert reliability.skew_for_id_error(reliability.Population(measured, 0.0, 0.5), target=1e-9) is None

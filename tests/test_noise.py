@@ -158,3 +158,56 @@ def test_poly_resistors_need_the_cell(tmp_path):
 
 def test_bit_cell_has_no_poly_resistor():
     assert noise.poly_resistors(ROOT / "cells" / "dh_bitcell.spice", "dh_bitcell") == 0
+
+
+# SPLIT AT THE READ SPACING
+
+LONG = np.logspace(-9, 11, 401)
+
+
+def test_sweep_reaches_the_field_interval():
+    points, start, stop = noise.SWEEP
+    assert start <= noise.FIELD_LOW
+    assert noise.FIELD_LOW == pytest.approx(1 / (2 * 10 * 365.25 * 86400))
+    assert noise.SPLIT == pytest.approx(62.5e3)
+    assert f"noise v(slb,srb) iinj dec {points} {start} {stop}" in noise.deck("h", "n", 1.8, 27.0, "noise_")
+
+
+@pytest.mark.parametrize("middle", [noise.SPLIT, 1.0, 3.3e-3])
+def test_split_adds_up_to_the_whole_band(middle):
+    density = np.sqrt(1e-20 / LONG ** 0.9 + 4e-24)
+    parts = noise.split(LONG, density, 8e8, middle=middle)
+    whole = noise.integrate(LONG, density, noise.FIELD_LOW, 8e8)
+    assert parts.total == pytest.approx(whole, rel=1e-12)
+    assert parts.fast == pytest.approx(noise.integrate(LONG, density, middle, 8e8), rel=1e-12)
+
+
+def test_split_of_flicker_and_white():
+    # power K / f + W: slow K ln(split / low), fast K ln(high / split) + W (high - split)
+    density = np.sqrt(1e-20 / LONG + 1e-24)
+    high = 1e9
+    parts = noise.split(LONG, density, high)
+    slow = math.sqrt(1e-20 * math.log(noise.SPLIT / noise.FIELD_LOW) + 1e-24 * (noise.SPLIT - noise.FIELD_LOW))
+    fast = math.sqrt(1e-20 * math.log(high / noise.SPLIT) + 1e-24 * (high - noise.SPLIT))
+    assert parts.slow == pytest.approx(slow, rel=2e-3)
+    assert parts.fast == pytest.approx(fast, rel=2e-3)
+    # the white floor: the flicker is a thousandth of the power at the top decade's median
+    assert parts.white_density == pytest.approx(1e-12, rel=2e-3)
+    assert parts.white == pytest.approx(1e-12 * math.sqrt(high - noise.SPLIT), rel=2e-3)
+
+
+def test_white_part_follows_a_roll_off():
+    # flat to 1e8 Hz, then falling as 1/f: the white part can not exceed the fast part
+    density = np.where(LONG < 1e8, 1e-12, 1e-12 * 1e8 / LONG)
+    parts = noise.split(LONG, density, 1e9)
+    assert parts.white <= parts.fast * (1 + 1e-12)
+    assert parts.white == pytest.approx(noise.integrate(LONG, np.minimum(density, parts.white_density),
+                                                        noise.SPLIT, 1e9))
+
+
+def test_split_outside_its_band_fails():
+    density = np.full(LONG.size, 1e-12)
+    with pytest.raises(noise.NoiseError):
+        noise.split(LONG, density, 1e4)
+    with pytest.raises(noise.NoiseError):
+        noise.split(FREQUENCY, np.full(FREQUENCY.size, 1e-12), 1e9)     # the old sweep starts at 1 Hz

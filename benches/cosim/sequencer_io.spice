@@ -19,19 +19,24 @@ Vtest test_source 0 PWL(0 {vlogic} 100n {vlogic} 102n 0
 + {t_start2-0.5u} 0 {t_start2-0.5u+2n} {vlogic})
 Rtest test_source test 1k
 
+* The vote pin is held low, after a falling edge at 100 ns like the other inputs, so every read
+* of a deck that includes this fragment is an ID or a mask read.
+Vvote vote_source 0 PWL(0 {vlogic} 100n {vlogic} 102n 0)
+Rvote vote_source vote 1k
+
 * INPUT BRIDGES
 * A single threshold is used because a band between in_low and in_high passes X, and 0 to X
 * to 1 counts as two rising edges in the Verilog.
 .model dh_seq_adc adc_bridge in_low={vlogic/2} in_high={vlogic/2}
-Aseq_in [clk rst_n start test q7 q6 q5 q4 q3 q2 q1 q0]
-+ [seq_clk_d seq_rst_n_d seq_start_d seq_test_d
+Aseq_in [clk rst_n start test vote q7 q6 q5 q4 q3 q2 q1 q0]
++ [seq_clk_d seq_rst_n_d seq_start_d seq_test_d seq_vote_d
 + seq_q7_d seq_q6_d seq_q5_d seq_q4_d seq_q3_d seq_q2_d seq_q1_d seq_q0_d] dh_seq_adc
 
 * SEQUENCER
 * The first node of a bracket list is the highest bit of the wrapper's vector. The vvp path
 * is relative to the folder where ngspice runs. ngspice lowercases the string, so an absolute
 * path with capitals would not be found.
-Aseq [seq_clk_d seq_rst_n_d seq_start_d seq_test_d
+Aseq [seq_clk_d seq_rst_n_d seq_start_d seq_test_d seq_vote_d
 + seq_q7_d seq_q6_d seq_q5_d seq_q4_d seq_q3_d seq_q2_d seq_q1_d seq_q0_d]
 + [seq_trig7_d seq_trig6_d seq_trig5_d seq_trig4_d seq_trig3_d seq_trig2_d seq_trig1_d seq_trig0_d
 + seq_wl_en7_d seq_wl_en6_d seq_wl_en5_d seq_wl_en4_d seq_wl_en3_d seq_wl_en2_d seq_wl_en1_d seq_wl_en0_d

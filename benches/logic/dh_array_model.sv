@@ -14,74 +14,131 @@ module dh_array_model #(
     output logic [7:0] q
 );
 
-  // One line a cell, bits N L R: the bit of a normal read, with the skew left, with the skew right
-  logic [2:0] cells [0:63];
+  // Each cell holds READS bits for each skew state (0 none, 1 left, 2 right), bit g for the
+  // generation g of its row in that state since the last rewind, counted modulo READS.
+  localparam int READS = 5;
+  logic [READS-1:0] reads [0:63][0:2];
+  int         generation [0:7][0:2];  // generations of each row in each skew state
   logic [7:0] latched [0:7];       // settled state of each row's cells
   realtime    skew_changed;        // time of the last skew enable change
   string      path;
 
-  // A data line is three binary digits, with nothing after them but blanks
-  function automatic logic well_formed(string line);
+  function automatic string trimmed(string line);
     int last;
     last = line.len() - 1;
     while (last >= 0 && (line[last] == " " || line[last] == "\t" || line[last] == "\n"
                          || line[last] == "\r"))
       last--;
-    if (last != 2)
-      return 1'b0;
-    for (int i = 0; i <= 2; i++)
-      if (line[i] != "0" && line[i] != "1")
+    return line.substr(0, last);
+  endfunction
+
+  function automatic logic binary(string text);
+    for (int i = 0; i < text.len(); i++)
+      if (text[i] != "0" && text[i] != "1")
         return 1'b0;
     return 1'b1;
   endfunction
 
+  // A data line is either three binary digits N L R, a steady cell, or three groups of READS
+  // binary digits for none, left and right, each in generation order, with one blank between.
+  function automatic logic well_formed(string line);
+    string text;
+    text = trimmed(line);
+    if (text.len() == 3)
+      return binary(text);
+    if (text.len() != 3 * READS + 2 || text[READS] != " " || text[2 * READS + 1] != " ")
+      return 1'b0;
+    return binary({text.substr(0, READS - 1), text.substr(READS + 1, 2 * READS),
+                   text.substr(2 * READS + 2, 3 * READS + 1)});
+  endfunction
+
+  function automatic void set_line(int i, string line);
+    string text;
+    text = trimmed(line);
+    for (int s = 0; s < 3; s++)
+      for (int g = 0; g < READS; g++)
+        if (text.len() == 3)
+          reads[i][s][g] = text[s] == "1";
+        else
+          reads[i][s][g] = text[s * (READS + 1) + g] == "1";
+  endfunction
+
+  // A steady cell from its bits N L R
+  function automatic void set_cell(int i, logic [2:0] nlr);
+    reads[i][0] = {READS{nlr[2]}};
+    reads[i][1] = {READS{nlr[1]}};
+    reads[i][2] = {READS{nlr[0]}};
+  endfunction
+
+  // The bench rewinds the generation counts at each accepted start.
+  function automatic void rewind();
+    for (int r = 0; r < 8; r++)
+      for (int s = 0; s < 3; s++)
+        generation[r][s] = 0;
+  endfunction
+
   // CELL FILE
-  // $readmemb neither fails on a missing file nor notices extra or long lines, so the lines are
-  // checked first.
-  initial begin
+  function automatic void load(string file_path);
     int    file;
     int    lines;
     int    marginal;
+    int    noisy;
     string line;
 
-    if (!$value$plusargs("cells=%s", path))
-      path = CELLS;
-    file = $fopen(path, "r");
+    file = $fopen(file_path, "r");
     if (file == 0)
-      $fatal(1, "array model: cannot open the cell file %s", path);
+      $fatal(1, "array model: cannot open the cell file %s", file_path);
     lines = 0;
     while ($fgets(line, file) > 0) begin
       if (line.substr(0, 1) == "//" || line == "\n")
         continue;
       if (!well_formed(line))
-        $fatal(1, "array model: %s has a malformed line: %s", path, line);
+        $fatal(1, "array model: %s has a malformed line: %s", file_path, line);
+      if (lines < 64)
+        set_line(lines, line);
       lines++;
     end
     $fclose(file);
     if (lines != 64)
-      $fatal(1, "array model: %s holds %0d data lines, 64 due", path, lines);
+      $fatal(1, "array model: %s holds %0d data lines, 64 due", file_path, lines);
 
-    $readmemb(path, cells);
     marginal = 0;
+    noisy    = 0;
     for (int i = 0; i < 64; i++) begin
-      if ($isunknown(cells[i]))
-        $fatal(1, "array model: %s has no valid line for cell %0d", path, i);
-      if (cells[i][1] != cells[i][0])
+      if (left_bit(i) != right_bit(i))
         marginal++;
+      for (int s = 0; s < 3; s++)
+        if (reads[i][s] != '0 && reads[i][s] != '1) begin
+          noisy++;
+          break;
+        end
     end
-    $display("array model: 64 cells from %s, %0d marginal", path, marginal);
+    rewind();
+    $display("array model: 64 cells from %s, %0d marginal, %0d noisy", file_path, marginal, noisy);
+  endfunction
+
+  initial begin
+    if (!$value$plusargs("cells=%s", path))
+      path = CELLS;
+    load(path);
   end
 
+  // Bit of cell i in skew state s at generation g
+  function automatic logic read_bit(int i, int s, int g);
+    return reads[i][s][g % READS];
+  endfunction
+
+  // Bits of the first generation, which are all an ID or a mask read sees after a rewind
   function automatic logic normal_bit(int i);
-    return cells[i][2];
+    return read_bit(i, 0, 0);
   endfunction
 
   function automatic logic left_bit(int i);
-    return cells[i][1];
+    return read_bit(i, 1, 0);
   endfunction
 
   function automatic logic right_bit(int i);
-    return cells[i][0];
+    return read_bit(i, 2, 0);
   endfunction
 
   // GENERATION
@@ -96,16 +153,24 @@ module dh_array_model #(
       realtime rose;
       rose = $realtime;
       #0.01;
-      if (trig[r] !== 1'b1 || skew_changed >= rose)
+      if (trig[r] !== 1'b1 || skew_changed >= rose) begin
         latched[r] = 'x;
-      else
-        for (int c = 0; c < 8; c++)
-          case ({skl_en, skr_en})
-            2'b00:   latched[r][c] = normal_bit(8 * r + c);
-            2'b10:   latched[r][c] = left_bit(8 * r + c);
-            2'b01:   latched[r][c] = right_bit(8 * r + c);
-            default: latched[r][c] = 1'bx;
-          endcase
+      end else begin
+        int s;
+        case ({skl_en, skr_en})
+          2'b00:   s = 0;
+          2'b10:   s = 1;
+          2'b01:   s = 2;
+          default: s = -1;
+        endcase
+        if (s < 0) begin
+          latched[r] = 'x;
+        end else begin
+          for (int c = 0; c < 8; c++)
+            latched[r][c] = read_bit(8 * r + c, s, generation[r][s]);
+          generation[r][s]++;
+        end
+      end
     end
   end
 

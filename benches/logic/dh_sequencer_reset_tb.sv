@@ -5,11 +5,11 @@
 module dh_sequencer_reset_tb;
 
   localparam realtime PERIOD     = 1000.0;  // 1 MHz
-  localparam int      READ_LIMIT = 150;     // cycles a read may take
-  localparam int      TEST_LIMIT = 600;     // cycles of the whole test
+  localparam int      READ_LIMIT = 600;     // cycles a read may take
+  localparam int      TEST_LIMIT = 1500;    // cycles of the whole test
 
   // No signal here has an initial value. Each is unknown until the sequence below drives it.
-  logic       clk, rst_n, start, test, clock_on;
+  logic       clk, rst_n, start, test, vote, clock_on;
   logic [7:0] q, trig, wl_en;
   logic       skl_en, skr_en, blpre_n, sae, sdo, sdo_valid, busy, done;
 
@@ -100,7 +100,7 @@ module dh_sequencer_reset_tb;
     sample("reset held, clock unknown");
 
     // RESET WITH THE CLOCK RUNNING
-    // start and test are still unknown, and reset must win over them.
+    // start, test and vote are still unknown, and reset must win over them.
     clock_on = 1'b1;
     repeat (3) begin
       @(negedge clk);
@@ -109,6 +109,7 @@ module dh_sequencer_reset_tb;
     drive_point();
     start = 1'b0;
     test  = 1'b0;
+    vote  = 1'b0;
     drive_point();
     rst_n = 1'b1;
     repeat (8) begin
@@ -130,6 +131,21 @@ module dh_sequencer_reset_tb;
     start = 1'b0;
     sample_read("mask read");
 
+    drive_point();
+    start = 1'b1;
+    test  = 1'b0;
+    vote  = 1'b1;
+    drive_point();
+    start = 1'b0;
+    sample_read("vote read");
+
+    drive_point();
+    start = 1'b1;
+    test  = 1'b1;
+    drive_point();
+    start = 1'b0;
+    sample_read("repeated screen");
+
     // RESET IN A READ
     drive_point();
     start = 1'b1;
@@ -138,7 +154,7 @@ module dh_sequencer_reset_tb;
     repeat (40) drive_point();
     rst_n = 1'b0;
     #1;
-    sample("reset asserted in a mask read");
+    sample("reset asserted in a repeated screen");
     drive_point();
     rst_n = 1'b1;
     repeat (4) begin

@@ -5,17 +5,38 @@
 module dh_sequencer_tb;
 
   localparam realtime PERIOD      = 1000.0;  // 1 MHz
-  localparam int      ID_CYCLES   = 69;      // accepting edge to the edge where busy falls
-  localparam int      MASK_CYCLES = 119;
-  localparam int      READ_LIMIT  = 150;     // cycles a read may take before it counts as hung
-  localparam int      TEST_LIMIT  = 3000;    // cycles of the whole test
+  localparam int      ID_CYCLES     = 69;    // accepting edge to the edge where busy falls
+  localparam int      MASK_CYCLES   = 119;
+  localparam int      VOTE_CYCLES   = 208;
+  localparam int      SCREEN_CYCLES = 567;
+  localparam int      SPARE         = 50;    // cycles past its length before a read counts as hung
+  localparam int      TEST_LIMIT    = 9000;  // cycles of the whole test
+  localparam int      N             = 5;     // reads of a row in the vote modes
 
-  logic       clk, rst_n, start, test;
+  // Modes: bit 0 is test, bit 1 is vote
+  localparam int ID = 0, MASK = 1, VOTE = 2, SCREEN = 3;
+
+  // Cycles of a read in each mode, and trig rises of a row in one read
+  function automatic int CYCLES(int mode);
+    case (mode)
+      ID:      return ID_CYCLES;
+      MASK:    return MASK_CYCLES;
+      VOTE:    return VOTE_CYCLES;
+      default: return SCREEN_CYCLES;
+    endcase
+  endfunction
+
+  function automatic int GENERATIONS(int mode);
+    return mode == ID ? 1 : mode == MASK ? 2 : mode == VOTE ? N : 2 * N;
+  endfunction
+
+  logic       clk, rst_n, start, test, vote;
   logic [7:0] q, trig, wl_en;
   logic       skl_en, skr_en, blpre_n, sae, sdo, sdo_valid, busy, done;
 
   int failures;
   int checks;
+  string noisy_path;
 
   dh_sequencer sequencer (.*);
   dh_array_model array (.*);
@@ -51,7 +72,7 @@ module dh_sequencer_tb;
   // REFERENCE
   // Cycle n of a read is the clock period after edge n, edge 0 being the edge that accepts start.
   logic  ref_active;
-  logic  ref_mode;                 // 1 for the mask read
+  int    ref_mode;                 // ID, MASK, VOTE or SCREEN
   logic  ref_done;
   int    ref_cycle;
   string ref_label;
@@ -60,6 +81,11 @@ module dh_sequencer_tb;
   int    bits_expected;
   int    bits_matched;
   int    generations [0:7];        // trig rises of each row in the read
+  // The bench's own count of the reads of each cell in the vote modes: ones of the vote read,
+  // pairs whose left and right reads differ in the screen, and reads seen
+  int    ones [0:63];
+  int    reads_seen [0:63];
+  logic  left_read [0:63];
 
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -67,13 +93,13 @@ module dh_sequencer_tb;
       ref_done   = 1'b0;
     end else if (ref_active) begin
       ref_cycle++;
-      if (ref_cycle == (ref_mode ? MASK_CYCLES : ID_CYCLES)) begin
+      if (ref_cycle == CYCLES(ref_mode)) begin
         ref_active = 1'b0;
         ref_done   = 1'b1;
       end
     end else if (start) begin
       ref_active    = 1'b1;
-      ref_mode      = test;
+      ref_mode      = {vote, test};
       ref_cycle     = 0;
       ref_done      = 1'b0;
       ref_label     = read_label;
@@ -81,8 +107,52 @@ module dh_sequencer_tb;
       bits_matched  = 0;
       for (int r = 0; r < 8; r++)
         generations[r] = 0;
+      for (int i = 0; i < 64; i++) begin
+        ones[i]       = 0;
+        reads_seen[i] = 0;
+      end
+      array.rewind();
     end
   end
+
+  // OWN COUNT
+  // q of each read in the vote modes, once the model has driven it after sae rises. In the
+  // screen, odd reads of a row are the left ones and even reads the right ones.
+  always @(posedge sae) begin
+    #0.1;
+    if (ref_active && ref_mode >= VOTE && $onehot(wl_en))
+      for (int r = 0; r < 8; r++)
+        if (wl_en[r])
+          for (int c = 0; c < 8; c++) begin
+            int i;
+            i = 8 * r + c;
+            reads_seen[i]++;
+            if (ref_mode == VOTE)
+              ones[i] += q[c] === 1'b1;
+            else if (reads_seen[i] % 2 == 1)
+              left_read[i] = q[c];
+            else
+              ones[i] += (q[c] ^ left_read[i]) === 1'b1;
+          end
+  end
+
+  // Bit of the row's result from the bench's own count: the majority of N reads, or the OR of N
+  // XORs (any differing pair)
+  function automatic logic counted_bit(int i);
+    return ref_mode == VOTE ? 2 * ones[i] > N : ones[i] > 0;
+  endfunction
+
+  // The same from the cell file's reads
+  function automatic logic file_bit(int mode, int i);
+    int count;
+    count = 0;
+    for (int g = 0; g < N; g++)
+      if (mode == VOTE)
+        count += array.read_bit(i, 0, g);
+      else
+        count += array.read_bit(i, 1, g) ^ array.read_bit(i, 2, g);
+    return mode == VOTE ? 2 * count > N : count > 0;
+  endfunction
 
   function automatic logic mask_bit(int i);
     return array.left_bit(i) ^ array.right_bit(i);
@@ -153,6 +223,53 @@ module dh_sequencer_tb;
     return e;
   endfunction
 
+  // vote read: each row is N generations of five steps, as steps 1 to 5 of the ID read
+  function automatic expected_t expect_vote(int n);
+    expected_t e;
+    int r, p, m;
+    e = expect_idle();
+    if (n >= 1 && n <= 40 * N) begin
+      r = (n - 1) / (5 * N);
+      p = (n - 1) % 5 + 1;
+      e.trig    = 8'(p <= 4) << r;
+      e.blpre_n = p != 2;
+      e.wl_en   = 8'(p == 3 || p == 4) << r;
+      e.sae     = p == 4;
+    end
+    m = n - 5 * N;
+    if (m >= 0 && m % (5 * N) < 8 && m / (5 * N) < 8) begin
+      e.bit_index = 8 * (m / (5 * N)) + m % (5 * N);
+      e.sdo_valid = 1'b1;
+      e.sdo       = counted_bit(e.bit_index);
+    end
+    return e;
+  endfunction
+
+  // repeated screen: each row is N pairs of skew-left and skew-right generations, each pair as
+  // the 14 steps of the mask read
+  function automatic expected_t expect_screen(int n);
+    expected_t e;
+    int r, p, m;
+    e = expect_idle();
+    if (n >= 1 && n <= 8 * 14 * N) begin
+      r = (n - 1) / (14 * N);
+      p = (n - 1) % 14 + 1;
+      e.skl_en  = p <= 6;
+      e.skr_en  = p >= 8 && p <= 13;
+      e.trig    = 8'((p >= 2 && p <= 5) || (p >= 9 && p <= 12)) << r;
+      e.blpre_n = p != 3 && p != 10;
+      e.wl_en   = 8'(p == 4 || p == 5 || p == 11 || p == 12) << r;
+      e.sae     = p == 5 || p == 12;
+    end
+    m = n - (14 * N - 1);
+    if (m >= 0 && m % (14 * N) < 8 && m / (14 * N) < 8) begin
+      e.bit_index = 8 * (m / (14 * N)) + m % (14 * N);
+      e.sdo_valid = 1'b1;
+      e.sdo       = counted_bit(e.bit_index);
+    end
+    return e;
+  endfunction
+
   function automatic void compare(string where, string name, logic actual, logic expected);
     checks++;
     if (actual !== expected)
@@ -178,7 +295,12 @@ module dh_sequencer_tb;
     if (rst_n !== 1'b1)
       where = "in reset";
     if (ref_active) begin
-      e      = ref_mode ? expect_mask(ref_cycle) : expect_id(ref_cycle);
+      case (ref_mode)
+        ID:      e = expect_id(ref_cycle);
+        MASK:    e = expect_mask(ref_cycle);
+        VOTE:    e = expect_vote(ref_cycle);
+        default: e = expect_screen(ref_cycle);
+      endcase
       e_busy = 1'b1;
       where  = $sformatf("%s, cycle %0d", ref_label, ref_cycle);
     end
@@ -239,20 +361,21 @@ module dh_sequencer_tb;
       if (sae === 1'b1 && was_sae !== 1'b1 && !$onehot(wl_en))
         fail($sformatf("sae rose with wl_en %b", wl_en));
 
-      // Skew of each generation: none in the ID read, left then right in the mask read
+      // Skew of each generation: none in the ID and vote reads, left then right in each pair of
+      // the mask read and the screen
       for (int r = 0; r < 8; r++)
         if (trig[r] === 1'b1 && was_trig[r] !== 1'b1 && ref_active) begin
           generations[r]++;
-          if (!ref_mode && {skl_en, skr_en} !== 2'b00)
-            fail($sformatf("row %0d generated with skew %s in an ID read", r,
+          if (ref_mode % 2 == 0 && {skl_en, skr_en} !== 2'b00)
+            fail($sformatf("row %0d generated with skew %s in an ID or vote read", r,
                            skew_name(skl_en, skr_en)));
-          if (ref_mode && generations[r] == 1 && {skl_en, skr_en} !== 2'b10)
-            fail($sformatf("row %0d, first generation with skew %s, expected left", r,
-                           skew_name(skl_en, skr_en)));
-          if (ref_mode && generations[r] == 2 && {skl_en, skr_en} !== 2'b01)
-            fail($sformatf("row %0d, second generation with skew %s, expected right", r,
-                           skew_name(skl_en, skr_en)));
-          if (generations[r] > (ref_mode ? 2 : 1))
+          if (ref_mode % 2 == 1 && generations[r] % 2 == 1 && {skl_en, skr_en} !== 2'b10)
+            fail($sformatf("row %0d, generation %0d with skew %s, expected left", r,
+                           generations[r], skew_name(skl_en, skr_en)));
+          if (ref_mode % 2 == 1 && generations[r] % 2 == 0 && {skl_en, skr_en} !== 2'b01)
+            fail($sformatf("row %0d, generation %0d with skew %s, expected right", r,
+                           generations[r], skew_name(skl_en, skr_en)));
+          if (generations[r] > GENERATIONS(ref_mode))
             fail($sformatf("row %0d generated %0d times", r, generations[r]));
         end
     end
@@ -277,7 +400,7 @@ module dh_sequencer_tb;
   // One read from start to the first drive point with busy low. rst_n is held low for two cycles
   // from reset_cycle, and a start with the other mode is raised in each of the extra_start cycles.
   // Cycle n here is the cycle of the reference, counted from the accepting edge.
-  task automatic run_read(input logic mode, input string label, input int reset_cycle = -1,
+  task automatic run_read(input int mode, input string label, input int reset_cycle = -1,
                           input int extra_start_1 = -1, input int extra_start_2 = -1,
                           input int extra_start_3 = -1);
     int n;
@@ -285,15 +408,15 @@ module dh_sequencer_tb;
 
     read_label = label;
     start = 1'b1;
-    test  = mode;
+    {vote, test} = 2'(mode);
     ended = 0;
-    for (n = 0; n <= READ_LIMIT; n++) begin
+    for (n = 0; n <= CYCLES(mode) + SPARE; n++) begin
       next_cycle();
       start = 1'b0;
-      test  = mode;
+      {vote, test} = 2'(mode);
       if (n == extra_start_1 || n == extra_start_2 || n == extra_start_3) begin
         start = 1'b1;
-        test  = !mode;
+        {vote, test} = ~2'(mode);
       end
       if (n == reset_cycle)
         rst_n = 1'b0;
@@ -307,7 +430,7 @@ module dh_sequencer_tb;
     start = 1'b0;
 
     if (!ended) begin
-      fail($sformatf("%s: busy still high after %0d cycles", label, READ_LIMIT));
+      fail($sformatf("%s: busy still high after %0d cycles", label, CYCLES(mode) + SPARE));
       rst_n = 1'b0;
       next_cycle();
       rst_n = 1'b1;
@@ -315,8 +438,16 @@ module dh_sequencer_tb;
       if (bits_expected != 64 || bits_matched != 64)
         fail($sformatf("%s: %0d of %0d bits as expected, 64 due", label, bits_matched, bits_expected));
       for (int r = 0; r < 8; r++)
-        if (generations[r] != (mode ? 2 : 1))
+        if (generations[r] != GENERATIONS(mode))
           fail($sformatf("%s: row %0d generated %0d times", label, r, generations[r]));
+      // The bench's own count against the cell file
+      if (mode >= VOTE)
+        for (int i = 0; i < 64; i++) begin
+          checks++;
+          if (reads_seen[i] != GENERATIONS(mode) || counted_bit(i) !== file_bit(mode, i))
+            fail($sformatf("%s: cell %0d, %0d reads counted with result %b, the cell file gives %b",
+                           label, i, reads_seen[i], counted_bit(i), file_bit(mode, i)));
+        end
     end
     $display("%s: %0d of %0d bits as expected, %0d failures so far", label, bits_matched,
              bits_expected, failures);
@@ -329,7 +460,7 @@ module dh_sequencer_tb;
     normal   = 64'hF0E1_D2C3_B4A5_9687;
     marginal = 64'h8340_2010_0804_0201;
     for (int i = 0; i < 64; i++)
-      array.cells[i] = marginal[i] ? {normal[i], 2'b01} : {3{normal[i]}};
+      array.set_cell(i, marginal[i] ? {normal[i], 2'b01} : {3{normal[i]}});
   endtask
 
   initial begin
@@ -337,6 +468,7 @@ module dh_sequencer_tb;
     rst_n = 1'b0;
     start = 1'b0;
     test  = 1'b0;
+    vote  = 1'b0;
     idle(3);
     rst_n = 1'b1;
     idle(3);
@@ -375,6 +507,28 @@ module dh_sequencer_tb;
     load_pattern();
     run_read(1'b0, "ID read of the second pattern");
     run_read(1'b1, "mask read of the second pattern");
+    idle(3);
+
+    // VOTE MODES ON NOISY CELLS
+    // Cells whose reads differ from one generation to the next, from the noisy cell file
+    if (!$value$plusargs("noisy=%s", noisy_path))
+      $fatal(1, "no noisy cell file: pass +noisy=PATH");
+    array.load(noisy_path);
+    run_read(VOTE, "vote read");
+    idle(2);
+    run_read(SCREEN, "repeated screen");
+    idle(2);
+    run_read(VOTE, "vote read with starts while busy", -1, 3, 100, 207);
+    idle(2);
+    run_read(SCREEN, "repeated screen reset in row 3", 230);
+    idle(3);
+    run_read(VOTE, "vote read reset in row 3", 80);
+    idle(3);
+    run_read(SCREEN, "repeated screen after a reset");
+    run_read(ID, "ID read after a screen");
+    run_read(VOTE, "vote read after an ID read");
+    run_read(MASK, "mask read after a vote read");
+    run_read(SCREEN, "repeated screen after a mask read");
     idle(3);
 
     $display("checks = %0d", checks);

@@ -2,7 +2,8 @@
 
 `dh_sequencer` runs the Dhomark macro from the 1 MHz bench clock, one step per clock cycle. It
 generates the rows one at a time, reads each row through the column sense amplifiers and shifts the
-64 bits out on `sdo`. Bit i = 8 x row + column leaves first for i = 0, so row 0 goes out column 0
+64 bits out on `sdo`. Four modes are set by `test` and `vote` at the start: the ID read, the mask
+read, the vote read and the repeated screen. Bit i = 8 x row + column leaves first for i = 0, so row 0 goes out column 0
 first. The captured row sits in its own shift register, and shifting one row overlaps the generation
 of the next.
 
@@ -14,6 +15,7 @@ of the next.
 | rst_n | in | asynchronous reset, active low |
 | start | in | starts one read when high at a rising edge while busy is low |
 | test | in | sampled with start: 0 for the ID, 1 for the mask read |
+| vote | in | sampled with start: 1 reads each row N = 5 times, for the vote read (test low) or the repeated screen (test high) |
 | q[7:0] | in | column output latches, q[c] is column c |
 | trig[7:0] | out | row generation trigger, low for precharge |
 | skl_en, skr_en | out | skew left and skew right enables |
@@ -33,14 +35,19 @@ After reset every output is low except blpre_n, which is high. A start while bus
 |---|---|---|
 | running | 1 | rows are still being generated |
 | test_mode | 1 | test as sampled with start |
+| vote_mode | 1 | vote as sampled with start |
 | row | 3 | row being generated |
-| step | 4 | step within the row, 0 to 7 for the ID and 0 to 13 for the mask |
-| read_left | 8 | first read of the row in test mode, skew left |
+| step | 4 | step within the row (or within one of its N reads in the vote modes): 0 to 7 for the ID, 0 to 13 for the mask and the screen, 0 to 4 for the vote read |
+| rep | 3 | read of the row in the vote modes, 0 to N - 1; 0 in the ID and mask reads |
+| read_left | 8 | last skew-left read of the row in test mode |
+| counts | 8 x 3 | per column: ones among the row's reads so far (vote read), or pairs whose left and right reads differed (screen) |
 | shifter | 8 | row on its way out, sdo is bit 0 |
 | shifts_left | 3 | shifts still to come for the row in the shifter |
 | sdo_valid, busy, done | 1 each | output flags |
 
-Every output comes straight from a flip-flop. The design holds 51 flip-flops and no latch.
+Every output comes straight from a flip-flop. The design holds 79 flip-flops and no latch (Yosys
+`synth`). N is a localparam; the counters and `rep` are $clog2(N) bits wide, since a counter holds at
+most N - 1 before the last read of the row is added.
 
 ## ID read
 
@@ -86,3 +93,48 @@ Bit i is on sdo in cycle 14r + 13 + c. A skew enable changes only at an edge wit
 the cycle before and the cycle after, and one enable falls a full cycle before the other rises. The
 mask read takes 119 cycles. It is longer than an ID read because each row needs two generations and
 four skew changes, each with trig low on both sides.
+
+## Vote read
+
+With vote high and test low at the start edge each row is generated N = 5 times back to back, each
+generation as steps 1 to 5 of the ID read (trigger, precharge, word line, sense, capture). At each of
+the first N - 1 captures every column's counter adds its q. At the last capture the shifter takes
+each column's majority, counter + q >= 3, and the counters clear. Row r, generation g (0 to 4)
+takes edges 25r + 5g + 1 to 25r + 5g + 5.
+
+| Edge | Change |
+|---|---|
+| 0 | busy rises, done falls |
+| 25r + 5g + 1 | trig[r] rises |
+| 25r + 5g + 2 | blpre_n falls |
+| 25r + 5g + 3 | blpre_n rises, wl_en[r] rises |
+| 25r + 5g + 4 | sae rises |
+| 25r + 5g + 5 | sae, wl_en[r] and trig[r] fall; q is counted, or for g = 4 the majority is loaded into the shifter |
+| 208 | sdo_valid and busy fall, done rises |
+
+trig is low for one cycle between two generations, which precharges the row's cells before the
+next one. Bit i of row r and column c is on sdo in cycle 25r + 25 + c, and the vote read takes 208
+cycles. Both skew enables stay low.
+
+## Repeated screen
+
+With vote and test high at the start edge each row is generated as N = 5 pairs, each pair the 14
+steps of the mask read (skew left, generation, read; skew right, generation, read). Each pair's
+left read is kept in read_left; at each of the first N - 1 right-hand captures every column's
+counter adds its left read XOR q. At the last one the shifter takes each column's OR of the N XORs
+(counter above 0, or the last XOR) and the counters clear. Pair k (0 to 4) of row r takes edges
+70r + 14k + 1 to 70r + 14k + 14, with the changes of the mask read's table at 70r + 14k + 1 to
+70r + 14k + 14 in place of 14r + 1 to 14r + 14; the shifter is loaded at 70r + 69 and busy falls
+and done rises at 567.
+
+Bit i is on sdo in cycle 70r + 69 + c, and the repeated screen takes 567 cycles. A cell is masked if
+any of its N pairs read differently with the skew left and right.
+
+## Cycle counts
+
+| Mode | test | vote | Generations a row | Start edge to done |
+|---|---|---|---|---|
+| ID read | 0 | 0 | 1 | 69 |
+| Mask read | 1 | 0 | 2 | 119 |
+| Vote read | 0 | 1 | 5 | 208 |
+| Repeated screen | 1 | 1 | 10 | 567 |

@@ -2,7 +2,7 @@
 
 The sequencer RTL runs inside ngspice through a d_cosim instance on Icarus Verilog. `make cosim`
 compiles the wrapper `dh_sequencer_cosim` and `rtl/dh_sequencer.sv` into
-`build/cosim/dh_sequencer.vvp`. The wrapper packs the inputs into one 12-bit vector and the outputs
+`build/cosim/dh_sequencer.vvp`. The wrapper packs the inputs into one 13-bit vector and the outputs
 into one 24-bit vector.
 
 `sequencer_io.spice` contains the clock and control sources, the bridges, the d_cosim instance, a
@@ -26,12 +26,13 @@ Vvlogic vlogic 0 {vlogic}
 | rst_n | from the fragment | falls at 100 ns, rises at 0.25 us, before the first clock edge (the reset is asynchronous) |
 | start | from the fragment | 1 us pulses from t_start1 and t_start2 |
 | test | from the fragment | rises at t_start2 - 0.5 us and stays high |
+| vote | from the fragment | falls at 100 ns and stays low, so the fragment runs ID and mask reads only |
 | q0 to q7 | to the sequencer | column outputs of the macro, each loaded by a flip-flop D input |
 | trig0 to trig7, wl_en0 to wl_en7 | to the macro | row controls |
 | skl_en, skr_en, blpre_n, sae | to the macro | skew, precharge and sense controls |
 | sdo, sdo_valid, busy, done | to the bench | serial output and flags |
 
-The rst_n, start and test sources also go through 1 kohm. Each output is driven by a buf_2 supplied
+The rst_n, start, test and vote sources also go through 1 kohm. Each output is driven by a buf_2 supplied
 from the node vlogic.
 
 ## Use

@@ -15,9 +15,11 @@ generated or blpre_n low, q goes unknown.
 ## Array file
 
 The model reads `tests/cases/logic_array.mem`, which the Python model writes. `--cells PATH` picks
-another file, passed to vvp as `+cells=PATH`. The file
-holds `//` comment lines and 64 data lines of three binary digits `NLR`, line i for cell
-i = 8 x row + column:
+another file, passed to vvp as `+cells=PATH`. For the vote modes the bench loads a second file,
+`tests/cases/logic_noisy.mem`, written by `python3 -m dhomark.cases` (`--noisy PATH`, passed as
+`+noisy=PATH`; without it the bench stops with `$fatal`). A file
+holds `//` comment lines and 64 data lines, line i for cell i = 8 x row + column. A steady cell is
+three binary digits `NLR`:
 
 | Bit | Value |
 |---|---|
@@ -25,31 +27,51 @@ i = 8 x row + column:
 | L | the bit with the skew left |
 | R | the bit with the skew right |
 
-L and R differ in a marginal cell. A missing file, a malformed line, or more or fewer than 64 data
-lines stops the model with `$fatal`.
+L and R differ in a marginal cell. A noisy cell is three groups of five binary digits, `NNNNN
+LLLLL RRRRR`, the bits of five successive generations with no skew, with the skew left and with
+the skew right. The model counts each row's generations in each skew state, and generation g of a
+row in a state takes the state's digit g (modulo 5); the bench rewinds the counts at each accepted
+start, so an ID or a mask read sees the first digit of each group. A missing file, a malformed line,
+or more or fewer than 64 data lines stops the model with `$fatal`.
+
+`dhomark.cases` draws 20,000 cells from the bit model at tt with noise of 2.1 uA rms (the figure at
+sf of the architecture's "Step 5: the ID in use"), reads each five times in each skew state with a
+fixed seed, and picks eight cells a row: one whose last normal read loses the vote, one whose first
+does, one other noisy cell, one whose last pair reads alike but an earlier pair differs, one the same
+with the first pair, one other cell whose pairs disagree, and two drawn at random. Of the 64, 48
+read differently between generations.
 
 ## Self-checking testbench
 
 `dh_sequencer_tb` compares every output at the middle of every cycle with a reference built from
 the cycle tables in the sequencer's documentation, so bit order, bit values (N in the ID read,
-L XOR R in the mask read), sdo_valid, busy and done are all checked cycle by cycle. Monitors check
+L XOR R in the mask read, the majority of five reads in the vote read, the OR of five XORs in the
+repeated screen), sdo_valid, busy and done are all checked cycle by cycle. In the vote modes the
+bench counts each cell's reads itself from q after every rising sae, and takes the expected bit from
+its own count; at the end of each whole read it checks for every cell that it counted five reads (ten
+in the screen) and that its result equals the one computed from the cell file. Monitors check
 the control rules at every change of a macro control:
 
 - the skew enables change only with every trig low before and after the change, and are never both high
 - at most one trig is high, and wl_en[r] is high only while trig[r] is
 - sae is high only with blpre_n high, and rises only after blpre_n has risen, with one word line high
-- each row is generated once without skew in the ID read, and twice in the mask read, first with
-  the skew left and then right
+- each row is generated once without skew in the ID read, twice in the mask read, first with
+  the skew left and then right, five times without skew in the vote read, and as five such
+  left-right pairs in the repeated screen
 
 The sequence is an ID read and a mask read, each again with starts of the other mode while busy,
 resets in the middle of reads (row 3 of each mode, and while the last row shifts out) each followed
 by a read, two pairs of reads back to back (ID then mask, mask then ID) started as soon as busy falls,
-and an ID and a mask read of a second pattern with one to three marginal cells in every row.
+an ID and a mask read of a second pattern with one to three marginal cells in every row, and on the
+noisy cells: a vote read and a repeated screen, a vote read with starts of the other modes while
+busy, a reset in row 3 of each of the two, and five reads back to back: a repeated screen, an ID
+read, a vote read, a mask read and a repeated screen.
 
 ## Reset test
 
 `dh_sequencer_reset_tb` gives no signal an initial value. It first requires all 24 output bits to
 be unknown, which fails on any register with an initial value. It then asserts rst_n with the clock
-still unknown, runs the clock with rst_n low and start and test unknown, releases rst_n and runs an
-ID read, a mask read and a reset in the middle of a mask read. `reset_unknowns` is the number of
+still unknown, runs the clock with rst_n low and start, test and vote unknown, releases rst_n and
+runs an ID read, a mask read, a vote read, a repeated screen and a reset in the middle of a repeated
+screen. `reset_unknowns` is the number of
 unknown output bits over all the samples taken from the first assertion of rst_n on.
