@@ -11,8 +11,9 @@ Bvmon vmon 0 V=v(vdd_source)
 
 * SEQUENCER
 * START is taken at the first clock edge (1 us), and again 2 us after BUSY falls (70 us), which keeps the idle
-* stretch between the two reads as long as the idle current figure was measured on.
-.param t_start1=0.5u t_start2=71.25u
+* stretch between the two reads as long as the idle current figure was measured on. VOTE rises at
+* t_vote, beyond the stop time, so both reads are a normal ID read and a single mask read.
+.param t_start1=0.5u t_start2=71.25u t_vote=1
 .include $ROOT/benches/cosim/sequencer_io.spice
 
 * MACRO

@@ -16,7 +16,9 @@ in the same mode as the field read (one read, or the majority of `reads` reads).
 field the cell holds z = x + s_f and is read the same way. Given x, y and z are
 independent, so every figure is a one-dimensional integral over x of products of
 Gaussian smoothings (over s) of functions of y and z. The integrals are taken on a
-uniform grid, so figures near 1e-6 and below are meaningful; there is no random draw.
+uniform grid, so figures near 1e-6 and below are meaningful; there is no random draw. The
+slow-noise smoothing is an FFT convolution, which rounds at about 1e-17 of a chance of one, so
+a kept bit's error below about 1e-15 is at that floor and prints as zero or a few 1e-17.
 """
 import math
 from dataclasses import dataclass
@@ -128,7 +130,9 @@ class Population:
         if not self.reach:
             return function
         full = np.fft.irfft(np.fft.rfft(function, self.length) * self.kernel_spectrum, self.length)
-        return full[2 * self.reach:2 * self.reach + self.x.size]
+        # The transform rounds at about 1e-17 of the largest value, which can leave a chance that
+        # should be near zero a few 1e-17 below it; a chance is never negative.
+        return np.maximum(full[2 * self.reach:2 * self.reach + self.x.size], 0.0)
 
     def reads(self, reads):
         """Smoothed and raw chances of a read of 1 and 0 in a mode, cached."""

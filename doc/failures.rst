@@ -387,3 +387,13 @@ band) and 0.65 uA slow, a slow power share of 7 to 10% at tt and sf, and a white
 at sf, 71 to 82% of the fast power. The 0.2 uA figure does not hold for this cell's decision band. The
 vote read and the repeated screen therefore average most of the noise, and the model's figures, not
 the review's draw, set the goals.
+
+The model printed a negative error at fs
+----------------------------------------
+
+In ``.ci/run`` on commit 7c95a54 the population bench at fs printed a kept bit's error of -5.5e-17 to
+3.8e-17 with the vote read and the repeated screen, and an ID error of -2.8e-15 to 1.9e-15. The slow-noise
+smoothing is an FFT convolution, which rounds at about 1e-17 of a chance of one, so a chance that should
+be near zero came out a little below it. The smoothing now clips at zero, the model states its floor
+(a kept bit's error below about 1e-15), and a known-answer test holds a population far below the floor
+to non-negative figures.

@@ -118,6 +118,41 @@ def energy_plot(run, out):
     save(figure, out / "energy.png", run)
 
 
+def id_use_plot(run, out):
+    modes = (("id_error_one_estimate", "one read, single screen"),
+             ("id_error_vote_estimate", "vote read, single screen"),
+             ("id_error_vote_repeated_estimate", "vote read, repeated screen"))
+    data = table(run, "population", [name for name, _ in modes] +
+                 ["flagged_screen_estimate", "flagged_repeated_estimate"])
+    positions = np.arange(len(CORNERS))
+    figure, axes = plt.subplots(1, 2, figsize=SIZE)
+
+    # ID ERROR PER READ
+    # The model's floor: a kept bit's error below about 1e-15 prints as zero, so the bars stop there.
+    floor = 1e-16
+    width = 0.27
+    for offset, (name, label) in zip((-width, 0, width), modes):
+        axes[0].bar(positions + offset, np.maximum(data[name].max(axis=1), floor), width, label=label)
+    axes[0].set_yscale("log")
+    axes[0].set_ylim(floor, 1e6)         # room above the bars for the legend
+    axes[0].set_yticks([1e-15, 1e-12, 1e-9, 1e-6, 1e-3, 1])
+    axes[0].axhline(1e-3, color="0.4", linestyle=":", linewidth=1)
+    axes[0].set_xticks(positions, CORNERS)
+    axes[0].set_ylabel("masked ID's error per read (estimate)")
+    axes[0].legend(fontsize=6, loc="upper left")
+
+    # FLAGGED FRACTION
+    width = 0.35
+    axes[1].bar(positions - width / 2, data["flagged_screen_estimate"].max(axis=1), width, label="single screen")
+    axes[1].bar(positions + width / 2, data["flagged_repeated_estimate"].max(axis=1), width, label="repeated screen")
+    axes[1].axhline(0.25, color="0.4", linestyle=":", linewidth=1)
+    axes[1].set_ylim(0, 0.4)
+    axes[1].set_xticks(positions, CORNERS)
+    axes[1].set_ylabel("flagged fraction (estimate)")
+    axes[1].legend(fontsize=7, loc="upper left")
+    save(figure, out / "id_in_use.png", run)
+
+
 def main():
     if len(sys.argv) != 3:
         raise SystemExit("usage: plots.py RUN_SPEC_FOLDER OUTPUT_FOLDER")
@@ -125,6 +160,7 @@ def main():
     population_plot(run, out)
     skew_plot(run, out)
     energy_plot(run, out)
+    id_use_plot(run, out)
 
 
 if __name__ == "__main__":

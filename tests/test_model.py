@@ -324,6 +324,16 @@ def test_repeated_screen_without_fast_noise_is_the_single_screen():
     assert population.figures(1, 5).flagged == pytest.approx(population.figures(1, 1).flagged, abs=1e-12)
 
 
+def test_figures_at_the_rounding_floor_are_not_negative():
+    # A wide skew and little noise, as at fs: every error is far below the FFT's rounding.
+    measured = Parameters(sigma=1.0, offset=0.0, skew_left=-0.3, skew_right=0.3, noise=0.0)
+    population = reliability.Population(measured, 0.01, 0.005)
+    for reads, screens in ((1, 1), (5, 1), (5, 5)):
+        figures = population.figures(reads, screens)
+        assert 0.0 <= figures.error < 1e-15
+        assert reliability.id_error(figures.error, figures.kept_bits) >= 0.0
+
+
 def test_integration_matches_seeded_draws():
     # Moderate noise, so that 400,000 seeded draws give every figure to a few percent.
     measured = Parameters(sigma=1.0, offset=0.1, skew_left=-0.2, skew_right=0.25, noise=0.0)

@@ -1,5 +1,5 @@
 * CLOCK AND CONTROL SOURCES
-* t_start1 and t_start2 come from the deck. Reset is asserted by a falling edge at 100 ns
+* t_start1, t_start2 and t_vote come from the deck. Reset is asserted by a falling edge at 100 ns
 * because the Verilog sees no event for a level that stands from t = 0, and released before the
 * first clock edge.
 .param t_reset=0.25u
@@ -19,9 +19,9 @@ Vtest test_source 0 PWL(0 {vlogic} 100n {vlogic} 102n 0
 + {t_start2-0.5u} 0 {t_start2-0.5u+2n} {vlogic})
 Rtest test_source test 1k
 
-* The vote pin is held low, after a falling edge at 100 ns like the other inputs, so every read
-* of a deck that includes this fragment is an ID or a mask read.
-Vvote vote_source 0 PWL(0 {vlogic} 100n {vlogic} 102n 0)
+* The vote pin falls at 100 ns like the other inputs and rises at t_vote, from the deck, and stays
+* high. A deck whose reads are all ID or mask reads puts t_vote beyond its stop time.
+Vvote vote_source 0 PWL(0 {vlogic} 100n {vlogic} 102n 0 {t_vote} 0 {t_vote+2n} {vlogic})
 Rvote vote_source vote 1k
 
 * INPUT BRIDGES

@@ -13,7 +13,7 @@ includes it at top level after the kit's models and the standard cells:
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vlogic=1.8
-.param t_start1=0.5u t_start2=71.25u
+.param t_start1=0.5u t_start2=71.25u t_vote=1
 Vvlogic vlogic 0 {vlogic}
 .include benches/cosim/sequencer_io.spice
 ```
@@ -26,7 +26,7 @@ Vvlogic vlogic 0 {vlogic}
 | rst_n | from the fragment | falls at 100 ns, rises at 0.25 us, before the first clock edge (the reset is asynchronous) |
 | start | from the fragment | 1 us pulses from t_start1 and t_start2 |
 | test | from the fragment | rises at t_start2 - 0.5 us and stays high |
-| vote | from the fragment | falls at 100 ns and stays low, so the fragment runs ID and mask reads only |
+| vote | from the fragment | falls at 100 ns, rises at t_vote and stays high (beyond tstop in a deck of ID and mask reads) |
 | q0 to q7 | to the sequencer | column outputs of the macro, each loaded by a flip-flop D input |
 | trig0 to trig7, wl_en0 to wl_en7 | to the macro | row controls |
 | skl_en, skr_en, blpre_n, sae | to the macro | skew, precharge and sense controls |
@@ -46,6 +46,8 @@ from the node vlogic.
 - t_start1 and t_start2 should lie clear of a rising clock edge (0.5u and 71.25u in the macro deck),
   so that exactly one rising edge sees each 1 us pulse. t_start2 must be at least 1.5 us after
   t_start1 to keep the PWL times in order. A deck without a mask read puts t_start2 beyond tstop.
+- t_vote must lie after 102 ns. For a vote read or repeated screen it lies before the start pulse
+  (0.4u in the vote deck); a deck without one puts it beyond tstop (1 s in the macro deck).
 - With the macro deck's times the ID read starts at the edge at 1 us and BUSY falls at 70 us; the
   mask read starts at the edge at 72 us.
 - An unknown sequencer output shows as vlogic/2 on its bridge, ahead of the buffer.
