@@ -39,14 +39,26 @@ Summary
    * - Mask read (test mode)
      - 119 clock cycles
      -
+   * - Vote read (vote high)
+     - 208 clock cycles
+     - each row generated and read five times, each bit the majority
+   * - Repeated screen (test and vote high)
+     - 567 clock cycles
+     - five skew-left and skew-right pairs a row, the mask the OR of their XORs
    * - Energy per bit, generation and readout
      - 1.60 pJ (limit 10)
      - tt, 1.8 V, 27 C, sequencer excluded
+   * - Energy per bit, vote read
+     - 7.70 to 8.05 pJ
+     - tt, 1.8 V, 27 C, row 0's five generations, sequencer excluded
+   * - Masked ID's error per read, vote read with the repeated screen (estimate)
+     - at most 2e-9; 1.12e-3 to 1.24e-3 at sf
+     - see The ID in use
    * - Idle current of the macro
      - 0.135 uA
      - ff, 1.98 V, 70 C
    * - Area
-     - 0.0184 mm2 drawn macro (91.6 x 201.39 um), and the sequencer's 6026 um2 core beside it
+     - 0.0184 mm2 drawn macro (91.6 x 201.39 um), and the sequencer's 10,463 um2 core beside it
      - see Area
 
 Pins
@@ -74,6 +86,10 @@ system sees are the sequencer's and the supply.
    * - test
      - in
      - sampled with start: 0 for the ID read, 1 for the mask read
+   * - vote
+     - in
+     - sampled with start: 1 reads every row five times, the vote read (test low) or the repeated
+       screen (test high)
    * - sdo
      - out
      - serial data, bit i = 8 x row + column first for i = 0
@@ -166,6 +182,24 @@ on the right, and the XOR of the two reads is shifted out. A 1 marks a cell to m
 Bit i of the mask is on sdo in cycle 14r + 13 + c. A skew enable changes only with every TRIG low in
 the cycle before and after, and the two enables are never high together.
 
+Vote read
+~~~~~~~~~
+
+With vote high and test low at the start edge each row is generated five times back to back, each
+generation as in the ID read, and the sequencer counts each column's ones in a 3-bit counter. Row r,
+generation g (0 to 4) takes edges 25r + 5g + 1 to 25r + 5g + 5: trig[r] rises, blpre_n falls, blpre_n
+rises with wl_en[r], sae rises, and sae, wl_en[r] and trig[r] fall. At the fifth capture the shifter
+takes each column's majority (three or more ones) and the counters clear. Bit c of row r is on sdo in
+cycle 25r + 25 + c; done rises at edge 208. Both skew enables stay low.
+
+Repeated screen
+~~~~~~~~~~~~~~~
+
+With test and vote high each row takes five skew-left and skew-right pairs, each exactly the mask
+read's 14 steps: pair k of row r takes edges 70r + 14k + 1 to 70r + 14k + 14. Each pair's XOR is
+counted, and the mask bit is 1 when any of the five pairs differed. The row's mask is loaded at
+edge 70r + 69, and done rises at edge 567.
+
 Mask procedure
 --------------
 
@@ -174,15 +208,242 @@ sized, and its mask is stored with the chip.
 
 1. Power the chip at 1.8 V and hold it at 27 C (the skew is sized at 1.8 V, 27 C, and the flagged
    fraction and coverage below are measured there).
-2. Assert rst_n, release it, and start a mask read (test high with start). Shift out the 64 mask bits.
-3. Repeat the mask read twice more and take the OR of the three masks. The noise estimate below makes a
-   cell near the skew's edge flag in one read and not in the next; the OR keeps it masked.
-4. Start an ID read (test low) and check that the unmasked bits are equal in two reads.
-5. Store the 64-bit mask in the node's non-volatile memory. The mask reveals which bits are weak, not
+2. Assert rst_n, release it, and start a repeated screen (test and vote high with start). Shift out the
+   64 mask bits: each is the OR of five skew-left and skew-right pairs, so a cell that fast noise
+   carries across the skew's edge in any pair is masked.
+3. Start a vote read (vote high, test low) and check that the unmasked bits are equal in two reads.
+4. Store the 64-bit mask in the node's non-volatile memory. The mask reveals which bits are weak, not
    their values, so it may be stored in the clear.
 
-In the field the node reads the ID with test low at any supply and temperature of the range and keeps
-only the bits whose mask bit is 0. With about 17 to 21% of the cells flagged, about 51 to 53 bits remain.
+A single mask read (test high, vote low) is still available; the model's figures below give its
+flagged fraction and coverage beside the repeated screen's.
+
+In the field the node reads the ID with the vote read (vote high, test low) at any supply and temperature
+of the range and keeps only the bits whose mask bit is 0. The section "The ID in use" gives, as model
+estimates, the kept bits and the error of the masked ID per read at each corner.
+
+The ID in use
+-------------
+
+The specification's rows are taken before masking. What the implant system uses is the ID after
+masking: the hub must tell each node from the others by its masked ID, and the node must read its own
+ID the same way each time, since its time slot is seeded from it. The figures in this section are model
+estimates (M): ngspice's transient devices are silent, so the population bench takes the branches'
+noise from .noise on the nominal cell at 1.8 V, 27 C of each process corner and feeds it to the model
+of ``dhomark/reliability.py``.
+
+The model
+~~~~~~~~~
+
+A cell's bit is 1 when x + I_skew + s + f > 0, with x its mismatch current (sigma and offset from the
+run), s the slow part of the noise and f the fast part. The noise is split at the read spacing,
+1/(2 x 8 us) = 62.5 kHz. The fast part f, integrated from there to the decision band 1/(2 t_d), is
+drawn afresh in every read, so a vote averages it. The slow part s, integrated from 1/(2 x ten years) to
+62.5 kHz, stays put over the reads of one session and is drawn once at the tester and once in the
+field: ten years is the stated interval between the two, and over it the slow part acts like drift.
+The tester's reference read is taken in the same mode as the field read. Each figure is an integral
+over x on a grid, with no random draw, and each has a known-answer test in ``tests/test_model.py``
+(a population of one cell value, whose errors follow the normal distribution in closed form; slow
+noise alone, which acts as drift; the vote as a binomial tail; the hub's error against a direct sum
+over every error pattern; 400,000 seeded draws). A kept bit's error below about 1e-15 is at the
+rounding floor of the slow-noise smoothing and prints as zero.
+
+The hub identifies a node by the nearest Hamming distance over the node's kept bits, among 26 nodes:
+the count at which a 9-bit slot collides with 50% probability ("Modified Ring-Oscillator Physical
+Unclonable Function (RO-PUF) based PRBS Generation as a Device Signature in Distributed Brain
+Implants", Section II-C). Misidentification is the union bound 25 x P(D <= E), where E, the read's
+errors over its kept bits, is binomial with the bit error p, and D, its distance to another node's ID,
+is binomial with 2q(1 - q), q the share of ones. The ID's error per read is 1 - (1 - p)^kept.
+
+Figures at each corner
+~~~~~~~~~~~~~~~~~~~~~~
+
+From ``.ci/run`` in a clean clone with an empty HOME on commit 7c95a54: the population bench at each
+corner, two samples of 200 cells, each figure given as the range over the two samples. Every figure is
+an estimate. "Single screen" is the test mode (test high), "repeated screen" the OR of five (test and
+vote high); "vote" is the vote read of five reads. The masked ID uses the single screen with one read
+or the vote read alone, and the repeated screen with the vote read where both are named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 14 13
+
+   * - Estimate
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Fast noise, uA rms
+     - 0.98
+     - 0.81
+     - 1.18
+     - 2.01
+     - 0.72
+   * - Slow noise, uA rms
+     - 0.27
+     - 0.23
+     - 0.33
+     - 0.65
+     - 0.20
+   * - White part of the fast noise, uA rms
+     - 0.89
+     - 0.74
+     - 1.07
+     - 1.69
+     - 0.65 to 0.66
+   * - Single screen: flagged fraction
+     - 0.162 to 0.181
+     - 0.148 to 0.166
+     - 0.176 to 0.197
+     - 0.153 to 0.171
+     - 0.170 to 0.190
+   * - Single screen: coverage
+     - 0.998
+     - 0.999
+     - 0.996
+     - 0.810 to 0.811
+     - 1.000
+   * - Repeated screen: flagged fraction
+     - 0.205 to 0.229
+     - 0.186 to 0.208
+     - 0.227 to 0.254
+     - 0.250 to 0.279
+     - 0.200 to 0.223
+   * - Repeated screen: coverage
+     - 1.000
+     - 1.000
+     - 1.000
+     - 0.990
+     - 1.000
+   * - Kept bits, single / repeated screen
+     - 52.4 to 53.7 / 49.3 to 50.9
+     - 53.4 to 54.5 / 50.7 to 52.1
+     - 51.4 to 52.7 / 47.8 to 49.5
+     - 53.0 to 54.2 / 46.2 to 48.0
+     - 51.8 to 53.1 / 49.7 to 51.2
+   * - Kept bit's error, one read
+     - 6.2e-5 to 7.0e-5
+     - 2.6e-5 to 2.9e-5
+     - 1.4e-4 to 1.6e-4
+     - 1.1e-2 to 1.3e-2
+     - 5.0e-8 to 5.2e-8
+   * - Kept bit's error, vote
+     - 3.8e-6 to 4.2e-6
+     - 1.2e-6 to 1.3e-6
+     - 1.1e-5 to 1.3e-5
+     - 4.2e-3 to 4.7e-3
+     - 1.6e-10 to 1.7e-10
+   * - Kept bit's error, vote with the repeated screen
+     - 3.8e-12 to 4.1e-12
+     - 3.9e-13 to 4.2e-13
+     - 3.5e-11 to 4.1e-11
+     - 2.3e-5 to 2.7e-5
+     - below the floor (1e-15)
+   * - ID's error per read, one read
+     - 3.3e-3 to 3.6e-3
+     - 1.4e-3 to 1.6e-3
+     - 7.4e-3 to 8.3e-3
+     - 0.46 to 0.50
+     - 2.6e-6 to 2.8e-6
+   * - ID's error per read, vote
+     - 2.0e-4 to 2.2e-4
+     - 6.6e-5 to 7.2e-5
+     - 6.0e-4 to 6.8e-4
+     - 0.20 to 0.22
+     - 8.1e-9 to 9.2e-9
+   * - ID's error per read, vote with the repeated screen
+     - 1.9e-10 to 2.0e-10
+     - 2.0e-11 to 2.1e-11
+     - 1.7e-9 to 2.0e-9
+     - 1.12e-3 to 1.24e-3
+     - below the floor
+   * - Misidentification among 26 nodes, one read
+     - 1.7e-15 to 6.6e-15
+     - 7.5e-16 to 3.0e-15
+     - 4.0e-15 to 1.6e-14
+     - 6.5e-12 to 1.9e-11
+     - 2.8e-15 to 5.6e-15
+   * - Misidentification among 26 nodes, vote with the repeated screen
+     - 1.1e-14 to 4.4e-14
+     - 5.6e-15 to 1.1e-14
+     - 4.4e-14 to 8.9e-14
+     - 9.4e-14 to 3.8e-13
+     - 1.1e-14 to 2.2e-14
+   * - Skew for an ID error of 1e-3 (vote with the repeated screen), times the drawn skew
+     - 0.370 to 0.375
+     - 0.339 to 0.344
+     - 0.405 to 0.412
+     - 1.015 to 1.028
+     - 0.223 to 0.226
+   * - Repeated screen's flagged fraction at that skew
+     - 0.105 to 0.118
+     - 0.089 to 0.100
+     - 0.124 to 0.140
+     - 0.252 to 0.283
+     - 0.069 to 0.077
+
+The slow part is 7 to 10% of the noise power at every corner, and the white part 71 to 83% of the fast
+power, so most of the noise changes from one read to the next and a vote averages it (the design
+failures give how this went against the design review's expectation). Where a single read's errors
+are already rare (every corner but sf), the repeated screen raises misidentification slightly, because
+fewer bits are kept; at sf the vote lowers it. It stays below 4e-13 with the vote and the repeated
+screen at every corner.
+
+Goals
+~~~~~
+
+The project sets three goals for the ID in use from these figures. They are the project's, beside the
+specification's rows; no limit of the specification moves for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 45 15
+
+   * - Goal
+     - Estimate
+     - Status
+   * - Misidentification among 26 nodes below 1e-9 at every corner
+     - at most 1.9e-11 (sf, one read); at most 3.8e-13 with the vote and the repeated screen
+     - met
+   * - The ID's error per read with the vote read at most 1e-3, with the flagged fraction within
+       the specification's 25%
+     - tt, ss and fs: at most 2.2e-4 with at most 22.9% flagged (repeated screen); ff: 6.0e-4 to
+       6.8e-4 with 22.7 to 25.4% flagged; sf: 1.12e-3 to 1.24e-3 with 25.0 to 27.9% flagged
+     - met at tt, ss and fs; pending at ff and sf
+   * - Coverage at least 98% at every corner
+     - repeated screen 0.990 at sf, 1.000 elsewhere; single screen 0.810 at sf
+     - met with the repeated screen
+
+Trade-off at sf
+~~~~~~~~~~~~~~~
+
+At sf, 1.62 V, 70 C the goals conflict. The fast noise there is 2.0 uA against a skew of 3.6 uA,
+so a single read errs in 1.1 to 1.3% of the kept bits and a single screen catches only 81% of the
+errors. For the tester and the system designer:
+
+- The repeated screen is the production screen (the mask procedure above): it lifts coverage to 99% at
+  sf, and it flags 25.0 to 27.9% of the cells there, so 46 to 48 bits are kept.
+- With that mask and the vote read, the masked ID differs from its reference in 1.12e-3 to 1.24e-3 of
+  the reads at sf, about one read in 800 to 900. A node that seeds its time slot from its ID sees that
+  rate; the other corners are at or below 6.8e-4 (ff).
+- 1e-3 at sf would need the skew 1.5 to 2.8% larger, which raises the repeated screen's flagged
+  fraction to 25.2 to 28.3%. The skew is not changed: it would lower the ID's error at sf by 11 to 19%
+  at the cost of more flagged cells at every corner, and the specification's flagged-fraction row would
+  move with it.
+- The hub is not affected: misidentification stays below 4e-13 at sf in every mode.
+- With a single screen the flagged fraction stays at 15 to 17% at sf, but the vote read's ID then
+  errs in 20 to 22% of the reads there; that mask suits the hub's identification alone.
+
+The vote read on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The vote deck (``benches/vote.sp``) runs the vote read of row 0 on the macro with its line loads (every
+leaf extracted, the stated wire between them, the sequencer in co-simulation) at tt with two samples.
+The transistors are noiseless, so the five generations latch one state; the deck shows that each of the
+eight cells latched the same state in all five and that the shifted majority equals it (40 of 40 in
+both samples), and measures the supply energy of one row's 26 cycles. The figures are in the table of
+characteristics below.
 
 Characteristics
 ---------------
@@ -197,7 +458,9 @@ corner. RTL is the
 sequencer's RTL in Icarus, and flow is the stock OpenROAD flow on sky130_fd_sc_hd with the slow (ss,
 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty. The stability and coverage figures rest on the
 kit's mismatch model, which varies the threshold alone. Silicon also has current-factor mismatch, which
-these runs do not hold.
+these runs do not hold. The sequencer's rows come from ``.ci/run`` on commit 7c95a54, which added the
+vote read and the repeated screen to it, and the two vote-read rows from ``.ci/run`` on commit
+bfd6357; the other rows were unchanged by those runs.
 
 The macro holds no feedback amplifier and no self-biased block. The column amplifiers and the bit cells are
 clocked latches, the output latch is a set-reset latch, the skew source has its gate on VSS, and the other
@@ -306,6 +569,25 @@ blocks are switches and inverters, so no stability or start-up figure applies.
      - 1.29
      - 1.92
      - met at tt
+   * - Vote read of row 0: cells whose shifted majority equals their latched state in each of five
+       generations (project row)
+     - E
+     - 40
+     - 40
+     -
+     -
+     -
+     -
+     - met
+   * - Energy per bit of the vote read, row 0's 26 cycles, pJ
+     - E
+     -
+     - 7.70 to 8.05
+     -
+     -
+     -
+     -
+     -
    * - Flagged fraction, mean of 2 (stretch)
      - E
      - at most 0.25
@@ -426,7 +708,7 @@ blocks are switches and inverters, so no stability or start-up figure applies.
    * - Sequencer: worst slack with a 5% derate, slow / fast Liberty, ns
      - flow
      - at least 0
-     - 0.772 / 0.094
+     - 0.734 / 0.095
      -
      -
      -
@@ -440,9 +722,9 @@ and sf, 0.05 to 0.07 below the figures above (two to three sigma) and inside the
 Noise figures are estimates: ngspice has no periodic noise analysis and its devices are silent in
 transient, so the branches' noise is taken from .noise on the nominal cell in the generation state at
 1.8 V, 27 C and integrated over the latch's decision band. At sf the estimate is twice that of the other corners (2.09 uA,
-about 12% of sigma), and about 0.8% of the unmasked bits would read wrong in one read. A system that
-must match the ID exactly should read it more than once and take each bit's majority, or compare the
-ID with a small Hamming-distance tolerance.
+about 12% of sigma), and about 0.8% of the unmasked bits would read wrong in one read. The section "The
+ID in use" splits this noise into its fast and slow parts and gives the masked ID's error with the vote
+read and the repeated screen.
 
 The test-mode coverage is pooled from few flips, so its 95% Wilson interval is given with it: 1.000 from
 55 flips with none missed, interval 0.935 to 1.000.
@@ -486,7 +768,7 @@ clean clone on commit ae6b12b; the other rows' areas are unchanged since commit 
      - 18,447 um2 (91.6 x 201.39 um)
      - drawn; DRC, LVS and LEF clean; the plan's budget is 0.025 mm2
    * - Sequencer
-     - 6026 um2 core, 302 cells
+     - 10,463 um2 core, 512 cells (``.ci/run`` on commit 7c95a54, with the vote read and repeated screen)
      - stock OpenROAD flow on sky130_fd_sc_hd, routed; a block of its own beside the macro
 
 Plots
@@ -509,6 +791,13 @@ transistor samples of each corner.
 .. image:: energy.png
 
 Energy per bit and idle current at each corner.
+
+.. image:: id_in_use.png
+
+The masked ID's error per read (left, the worse of two samples, log scale; the dotted line is the goal
+of 1e-3, and a bar that stops at 1e-16 is at the model's floor) with one read and with the vote read,
+after the single or the repeated screen, and the two screens' flagged fractions (right; the dotted line
+is 25%). Model estimates, see "The ID in use".
 
 .. image:: dh_bitcell_layout.png
 

@@ -198,8 +198,8 @@ Review of the built specification and of the next steps
 The built specification was reviewed on commit c6c0f97 (its clean-clone CI run, netlists, waveforms,
 ngspice's rusage of the macro deck and held-out reruns with another seed), and the plan's next steps
 were read by a fresh reviewer. The rows below are the findings that the drawn periphery answers. R9
-and M4 (the ID in use, its noise split, vote read and repeated screen) belong to the next step and stay
-open; R11 and M1 (the macro drawn whole, its LEF and its two netlist views) are answered in the section
+and M4 (the ID in use, its noise split, vote read and repeated screen) are answered in the section "The
+ID in use" below; R11 and M1 (the macro drawn whole, its LEF and its two netlist views) are answered in the section
 that follows. Figures come from ``.ci/run`` in a clean clone with an empty HOME on commit
 5cd6861 (three configurations, five corners, two samples, every leaf extracted) unless a row
 names another run.
@@ -239,7 +239,7 @@ names another run.
        every bench use its extraction.
      - report.json of ``dhomark`` in that run: the note on schematics names only
        sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__dfxtp_1, the kit's standard cells that stand for the
-       sequencer's output buffers and its flip-flop loads in the decks. No dh_ leaf is simulated from its
+       sequencer's output buffers and its flip-flop loads in the decks. No ``dh_`` leaf is simulated from its
        schematic.
    * - R13
      - t_ov stayed pending at 0.316 to 0.524 ns after three attempts.
@@ -314,3 +314,58 @@ clean clone with an empty HOME on commit ae6b12b unless a row names another run.
        estimated line's two ends and putting the ring back turns dh_macro_sim into dh_macro); ``make
        macro-extracted`` compares the decks' view with the flat extraction of the drawn macro
        (``extracted/record.md``).
+
+The ID in use
+-------------
+
+The rows below are the findings that the model of the ID in use, the vote read and the repeated screen
+answer. Figures come from ``.ci/run`` in a clean clone with an empty HOME on commit 7c95a54 (the
+population bench at five corners, two samples) unless a row names another run; every noise figure is
+an estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - After masking the ID was not stable at sf: the model's masked bit error from noise was 0.73% there,
+       about 0.37 wrong bits in each read of 51 kept bits, and another seed at sf had one flip of 28 that
+       the test mode missed.
+     - costs margin on the product's use
+     - The model prints, at each corner, the masked bit's error and the ID's error per read with one read,
+       with the vote read and with the repeated screen, the hub's misidentification among 26 nodes, and
+       the screens' flagged fraction and coverage. The sequencer gains the vote read (each row generated
+       five times, each bit the majority) and the repeated screen (five skew pairs, the mask the OR of
+       their XORs), and the mask procedure uses both. At sf the ID's error per read falls from 0.46 to 0.50
+       (one read, single screen) to 1.12e-3 to 1.24e-3 (vote read, repeated screen), and the coverage from
+       0.81 to 0.99; misidentification stays below 2e-11 in every mode. The goal of 1e-3 with at most 25%
+       flagged is missed at sf, and the flagged half at ff by 0.4 points in one sample; the datasheet
+       states the trade-off, and the goal stands in the pending list.
+     - The population bench's ``*_estimate`` lines at each corner in that run (datasheet, "The ID in
+       use"); the logic bench (both modes on every row with noisy reads from the model, 40,964 checks, 0
+       failures), the reset test (997 samples, 0 unknowns) and the vote_last fault (29 failures); the
+       vote deck on the macro at tt (40 of 40, ``.ci/run`` on commit bfd6357). The held-out rerun
+       with another seed was not run.
+   * - M4
+     - The review expected the noise to be mostly flicker, about half of it below the read spacing and
+       not averaged by a vote, and flicker below 1 Hz counted nowhere; its draw put an ID error of 1e-3
+       at a skew of about 6.5 uA with 35% flagged.
+     - blocks Step 5's goals
+     - The .noise sweep starts at 1e-9 Hz; ``dhomark/noise.py`` splits it at 1/(2 x 8 us): fast up to the
+       decision band, slow from 1/(2 x ten years), the stated interval between tester and field. The
+       model draws the slow part once at the tester and once in the field, and the fast part in every
+       read. The split gave 7 to 10% of the power slow and the fast part 71 to 83% white (1.69 uA of 2.01
+       uA fast at sf), so the vote averages most of the noise, against the review's expectation (design
+       failures). The skew for 1e-3 is printed at each corner: 1.015 to 1.028 times the drawn skew at sf
+       (flagged 25.2 to 28.3%), 0.22 to 0.41 times elsewhere. The goals were set from those figures
+       (datasheet, "The ID in use").
+     - The population bench's noise split and skew search at each corner in that run; the known-answer
+       tests in ``tests/test_model.py`` (the split on a synthetic spectrum in ``tests/test_noise.py``,
+       one cell value against the normal distribution, slow noise alone as drift, the vote as a binomial
+       tail, misidentification against a direct sum, 400,000 seeded draws, the skew search). The poly
+       resistor check stands: dh_bitcell holds none.

@@ -36,7 +36,7 @@ its own that the stock flow routes, beside it:
    +---------+---+----+---------------+--------------------------------+-----+
    | dh_sequencer (SystemVerilog, sky130_fd_sc_hd), reads Q[7:0]              |
    +--------------------------------------------------------------------------+
-      CLK RST_N START TEST in; SDO SDO_VALID BUSY DONE out
+      CLK RST_N START TEST VOTE in; SDO SDO_VALID BUSY DONE out
 ```
 
 ## Results
@@ -181,12 +181,54 @@ The branch-width fault also moves the model: in a population run at tt with the 
 of commit 072aa5e (`signoff sim`, two samples, outside CI) the model's ones fraction fell from 0.4999 and
 0.5000 to 0 and its offset from -0.0014 and -0.0012 to -5.49 and -5.34 sigma.
 
-The sequencer's self-checking testbench (`benches/logic/`, 12040 checks around a behavioural array whose
-bits the model wrote into `tests/cases/logic_array.mem`) reports 0 failures, and the Icarus reset test 0
-unknown output bits. The stock OpenROAD flow (`flow/`, sky130_fd_sc_hd) routes the sequencer with 0
-violations in 302 cells and 6026 um2 of core, with a worst slack of 0.772 ns at the slow Liberty and
-0.094 ns at the fast one, both hold, with a 5% derate and 0.2 ns of clock uncertainty. The same-skew
-fault fails the testbench.
+The sequencer has four modes, chosen by test and vote at the start edge: the ID read (69 cycles), the
+mask read (119), the vote read (208: each row generated five times, each bit the majority of its five
+reads, counted in eight 3-bit counters) and the repeated screen (567: five skew pairs a row, the mask the
+OR of their XORs). In `.ci/run` on commit 7c95a54 its self-checking testbench (`benches/logic/`, 40,964
+checks of all four modes on every row around a behavioural array, with marginal cells from
+`tests/cases/logic_array.mem` and noisy ones, which read differently from one generation to the next,
+from `tests/cases/logic_noisy.mem`, both written by `dhomark/cases.py`) reports 0 failures, and the
+Icarus reset test, which drives vote too, 0 unknown output bits in 997 samples. The stock OpenROAD flow
+(`flow/`, sky130_fd_sc_hd) routes the sequencer with 0 violations in 512 cells and 10,463 um2 of core,
+with a worst slack of 0.734 ns at the slow Liberty and 0.095 ns at the fast one, both hold, with a 5%
+derate and 0.2 ns of clock uncertainty (setup slack 795.0 and 798.1 ns). The same-skew fault and the
+vote_last fault (the majority taken as the last read) fail the testbench, the latter with 29 failures.
+
+### The ID in use
+
+The specification's rows are taken before masking. The population bench also prints, as model
+estimates at each corner, what the implant system sees after masking (`dhomark/reliability.py`): the
+branches' noise split at the read spacing, 1/(2 x 8 us), into a fast part drawn afresh in every read and
+a slow part, from 1/(2 x ten years), drawn once at the tester and once in the field; the flagged
+fraction and coverage of the single and the repeated screen; the error of a kept bit and of the whole
+masked ID per read with one read and with the vote read; the hub's misidentification among 26 nodes;
+and the skew that an ID error of 1e-3 would need. Every figure is an estimate from .noise, with
+known-answer tests in `tests/test_model.py`. From `.ci/run` on commit 7c95a54 (range over two samples):
+
+| Estimate | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Fast / slow noise, uA rms | 0.98 / 0.27 | 0.81 / 0.23 | 1.18 / 0.33 | 2.01 / 0.65 | 0.72 / 0.20 |
+| Repeated screen: flagged fraction | 0.205 to 0.229 | 0.186 to 0.208 | 0.227 to 0.254 | 0.250 to 0.279 | 0.200 to 0.223 |
+| Coverage, single / repeated screen | 0.998 / 1.000 | 0.999 / 1.000 | 0.996 / 1.000 | 0.810 / 0.990 | 1.000 / 1.000 |
+| ID's error per read, one read, single screen | 3.3e-3 to 3.6e-3 | 1.4e-3 to 1.6e-3 | 7.4e-3 to 8.3e-3 | 0.46 to 0.50 | 2.6e-6 to 2.8e-6 |
+| ID's error per read, vote read, repeated screen | 1.9e-10 to 2.0e-10 | 2.0e-11 to 2.1e-11 | 1.7e-9 to 2.0e-9 | 1.12e-3 to 1.24e-3 | below 1e-14 |
+| Misidentification among 26 nodes, worst mode | 4.4e-14 | 1.1e-14 | 8.9e-14 | 1.9e-11 | 2.2e-14 |
+| Skew for an ID error of 1e-3, times the drawn skew | 0.37 | 0.34 | 0.41 | 1.015 to 1.028 | 0.22 |
+
+The project's goals for the ID in use, set from these figures: misidentification among 26 nodes below
+1e-9 at every corner (met); the ID's error per read with the vote read at most 1e-3 with at most the
+specification's 25% flagged (met at tt, ss and fs; at ff the error is met but the repeated screen flags
+25.4% in one sample; at sf 1.12e-3 to 1.24e-3 with 25.0 to 27.9% flagged); coverage at least 98% at every
+corner (met with the repeated screen, 0.990 at sf). The last two conflict at sf, where a larger skew lowers
+the error and raises the flagged fraction; `doc/datasheet.rst` states the trade-off for the tester and
+the system designer, and the goal stands on the pending list. The noise split went against the design
+review's expectation: the slow part is 7 to 10% of the power, so the vote averages most of the noise.
+
+The vote deck (`benches/vote.sp`, a project row of `signoff/dhomark.toml`) runs the vote read of row 0
+on the macro at tt with two samples: five back-to-back generations, each of the eight cells latches the
+same state in all five, and the shifted majority equals it (40 of 40 in each sample, `.ci/run` on commit
+bfd6357). Its energy per bit, row 0's 26 cycles over its 8 bits, is 7.70 to 8.05 pJ against 1.60 pJ
+for the ID read, about five times as much for five generations.
 
 ### The whole macro extracted
 
@@ -214,7 +256,15 @@ they compare as two samples each.
 
 ### Run times
 
-In that run, on eight cores: macro 5.6 to 6.1 minutes a run (ngspice's analysis time; cap 25),
+The latest clean-clone `.ci/run` with an empty HOME, on commit bfd6357 with the vote deck, took 19.2
+minutes of wall time and 124.0 CPU-minutes on eight cores (user 119.5, sys 4.5, from `time`); all three
+configurations ended SIGNOFF PASS with the five planted faults caught, and every figure of the rows
+above came out as in the run on ae6b12b. In it the spec group of `dhomark` took 16.5 minutes, a macro
+run 5.1 to 6.0 minutes (ngspice's analysis time; cap 25) and a vote run 2.4 minutes (cap 15). The run on
+commit 7c95a54, which added the vote read and the repeated screen to the sequencer, took 20.3 minutes
+and 125.3 CPU-minutes.
+
+In the run on ae6b12b, on eight cores: macro 5.6 to 6.1 minutes a run (ngspice's analysis time; cap 25),
 population 3.1 to 4.9 (cap 15), offset 0.9 to 1.1 (cap 10), flow 1.8 (cap 10), logic under a second
 (cap 5), cell_offset 17 to 31 s (cap 2), column_read 12 to 27 s and row_read 6 to 11 s (cap 2 each);
 the figures other than the macro's are the spans of the run folders' file times. The spec group of `dhomark` took 18.1 minutes and its fault 2 s, the
@@ -264,8 +314,8 @@ make and GNU time, and Python 3.11 with the packages of `requirements.txt`.
 | `layout/` | the klayout.db scripts that draw the bit cell, tile the array, draw the six periphery leaves and assemble the macro; the LEF script and its pin table; the layout plots |
 | `rtl/` | the sequencer |
 | `flow/` | the sequencer's configuration, constraints and run script for the stock OpenROAD flow |
-| `benches/` | the macro, column_read and row_read decks, the offset, population, cell_offset, logic and flow benches, the co-simulation harness, the ID printer of `make id`, and a hand-run driver bench (`trigdrv_overlap`) |
-| `dhomark/` | rawfile reading, log checks, trip searches, population counts, the model and its noise estimate, capacitance and wire figures |
+| `benches/` | the macro, vote, column_read and row_read decks, the offset, population, cell_offset, logic and flow benches, the co-simulation harness, the ID printer of `make id`, and a hand-run driver bench (`trigdrv_overlap`) |
+| `dhomark/` | rawfile reading, log checks, trip searches, population counts, the model, its noise estimate and split, the ID in use (`reliability.py`), capacitance and wire figures |
 | `signoff/` | the three configurations, the locked limits and the pending list |
 | `crossings/` | the crossings configuration, its record and the script that writes it |
 | `extracted/` | the configuration of the macro deck on the flat extraction of the drawn macro, its record and the script that writes it |
