@@ -246,7 +246,9 @@ over x on a grid, with no random draw, and each has a known-answer test in ``tes
 (a population of one cell value, whose errors follow the normal distribution in closed form; slow
 noise alone, which acts as drift; the vote as a binomial tail; the hub's error against a direct sum
 over every error pattern; 400,000 seeded draws). A kept bit's error below about 1e-15 is at the
-rounding floor of the slow-noise smoothing and prints as zero.
+rounding floor of the slow-noise smoothing and prints as zero. The figures count the noise alone: the
+supply and temperature drift between the tester and the field, which the stability row measures, is
+not in them.
 
 The hub identifies a node by the nearest Hamming distance over the node's kept bits, among 26 nodes:
 the count at which a 9-bit slot collides with 50% probability ("Modified Ring-Oscillator Physical
@@ -418,9 +420,11 @@ specification's rows; no limit of the specification moves for them.
 Trade-off at sf
 ~~~~~~~~~~~~~~~
 
-At sf, 1.62 V, 70 C the goals conflict. The fast noise there is 2.0 uA against a skew of 3.6 uA,
-so a single read errs in 1.1 to 1.3% of the kept bits and a single screen catches only 81% of the
-errors. For the tester and the system designer:
+At sf the goals conflict. (The model takes its currents and noise at 1.8 V, 27 C of the sf process, as
+at every corner, and counts noise alone. A cell that flips between supply and temperature corners is
+the stability row's; in the transistor runs the single screen flagged all 55 of them.) The fast
+noise there is 2.0 uA against a skew of 3.6 uA, so a single read errs in 1.1 to 1.3% of the kept bits
+and a single screen catches only 81% of the errors. For the tester and the system designer:
 
 - The repeated screen is the production screen (the mask procedure above): it lifts coverage to 99% at
   sf, and it flags 25.0 to 27.9% of the cells there, so 46 to 48 bits are kept.
