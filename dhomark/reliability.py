@@ -18,7 +18,7 @@ independent, so every figure is a one-dimensional integral over x of products of
 Gaussian smoothings (over s) of functions of y and z. The integrals are taken on a
 uniform grid, so figures near 1e-6 and below are meaningful; there is no random draw. The
 slow-noise smoothing is an FFT convolution, which rounds at about 1e-17 of a chance of one, so
-a kept bit's error below about 1e-15 is at that floor and prints as zero or a few 1e-17.
+a kept bit's error below about 1e-15 is at that floor and prints as zero or about 1e-16.
 """
 import math
 from dataclasses import dataclass

@@ -246,7 +246,7 @@ over x on a grid, with no random draw, and each has a known-answer test in ``tes
 (a population of one cell value, whose errors follow the normal distribution in closed form; slow
 noise alone, which acts as drift; the vote as a binomial tail; the hub's error against a direct sum
 over every error pattern; 400,000 seeded draws). A kept bit's error below about 1e-15 is at the
-rounding floor of the slow-noise smoothing and prints as zero. The figures count the noise alone: the
+rounding floor of the slow-noise smoothing and prints as zero or about 1e-16. The figures count the noise alone: the
 supply and temperature drift between the tester and the field, which the stability row measures, is
 not in them.
 
