@@ -799,7 +799,7 @@ Energy per bit and idle current at each corner.
 .. image:: id_in_use.png
 
 The masked ID's error per read (left, the worse of two samples, log scale; the dotted line is the goal
-of 1e-3, and a bar that stops at 1e-16 is at the model's floor) with one read and with the vote read,
+of 1e-3, and the bar at fs with the repeated screen, about 5e-15, is at the model's floor) with one read and with the vote read,
 after the single or the repeated screen, and the two screens' flagged fractions (right; the dotted line
 is 25%). Model estimates, see "The ID in use".
 

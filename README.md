@@ -260,9 +260,11 @@ The latest clean-clone `.ci/run` with an empty HOME, on commit bfd6357 with the 
 minutes of wall time and 124.0 CPU-minutes on eight cores (user 119.5, sys 4.5, from `time`); all three
 configurations ended SIGNOFF PASS with the five planted faults caught, and every figure of the rows
 above came out as in the run on ae6b12b. In it the spec group of `dhomark` took 16.5 minutes, a macro
-run 5.1 to 6.0 minutes (ngspice's analysis time; cap 25) and a vote run 2.4 minutes (cap 15). The run on
-commit 7c95a54, which added the vote read and the repeated screen to the sequencer, took 20.3 minutes
-and 125.3 CPU-minutes.
+run 5.1 to 6.0 minutes (ngspice's analysis time; cap 25) and a vote run 2.4 minutes (cap 15). A run on
+commit cb0839e, which changed a docstring and the docs after it, gave the same figures in 22.0 minutes
+and 142.9 CPU-minutes (user 138.4, sys 4.5), its ngspice runs slower on the same machine (a macro run
+6.4 to 7.0 minutes, a vote run 3.3 to 3.5). The run on commit 7c95a54, which added the vote read and the
+repeated screen to the sequencer, took 20.3 minutes and 125.3 CPU-minutes.
 
 In the run on ae6b12b, on eight cores: macro 5.6 to 6.1 minutes a run (ngspice's analysis time; cap 25),
 population 3.1 to 4.9 (cap 15), offset 0.9 to 1.1 (cap 10), flow 1.8 (cap 10), logic under a second
