@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from dhomark.rawfile import read_plot
+from dhomark.rawfile import run_plot
 from dhomark.readout import crossings, latched_bits, level, lowest_high, low_node_peak, pulse, split_at
 
 CELLS = 8
@@ -50,15 +50,7 @@ def read_column(time, vector, vdd, vlogic):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    plot = read_plot(folder / "column_read.raw", temperature=float(os.environ["SIGNOFF_TEMP"]), supply=vdd,
-                     tstop=TSTOP)
-
-    def vector(name):
-        if name not in plot:
-            raise ValueError(f"column_read.raw holds no vector {name}")
-        return plot[name]
+    plot, vdd, vector = run_plot("column_read.raw", TSTOP)
 
     try:
         figures = read_column(plot["time"], vector, vdd, float(os.environ["SIGNOFF_VLOGIC"]))

@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from dhomark.rawfile import read_plot
+from dhomark.rawfile import run_plot
 from dhomark.readout import (charge, crossings, edge_delays, idle_current, last_crossing, latched_bits, level,
                              lowest_high, low_node_peak, pulse, shifted_bits, single_crossing, split_at, word)
 
@@ -37,19 +37,12 @@ def main():
     parser.add_argument("--probes", type=Path, help="JSON file that renames the macro's probes")
     arguments = parser.parse_args()
     renamed = json.loads(arguments.probes.read_text())["vectors"] if arguments.probes else {}
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vlogic = float(os.environ["SIGNOFF_VLOGIC"])
-    plot = read_plot(folder / "macro.raw", temperature=float(os.environ["SIGNOFF_TEMP"]), supply=vdd,
-                     tstop=TSTOP)
+    plot, vdd, lookup = run_plot("macro.raw", TSTOP, missing=SystemExit)
     time = plot["time"]
-    threshold = vlogic / 2
+    threshold = float(os.environ["SIGNOFF_VLOGIC"]) / 2
 
     def vector(name):
-        name = renamed.get(name, name)
-        if name not in plot:
-            raise SystemExit(f"macro.raw holds no vector {name}")
-        return plot[name]
+        return lookup(renamed.get(name, name))
 
     # SERIAL OUTPUT
     _, bits = shifted_bits(time, vector("v(clk)"), vector("v(sdo)"), vector("v(sdo_valid)"), threshold)

@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -6,7 +5,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from dhomark.rawfile import read_plot
+from dhomark.rawfile import run_plot
 from dhomark.readout import crossings, edge_delays, latched_bits, low_node_peak, split_at
 
 CELLS = 8
@@ -59,15 +58,7 @@ def read_row(time, vector, vdd):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    plot = read_plot(folder / "row_read.raw", temperature=float(os.environ["SIGNOFF_TEMP"]), supply=vdd,
-                     tstop=TSTOP)
-
-    def vector(name):
-        if name not in plot:
-            raise ValueError(f"row_read.raw holds no vector {name}")
-        return plot[name]
+    plot, vdd, vector = run_plot("row_read.raw", TSTOP)
 
     try:
         figures = read_row(plot["time"], vector, vdd)

@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -6,7 +5,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from dhomark.rawfile import read_plot
+from dhomark.rawfile import run_plot
 from dhomark.readout import charge, crossings, edge_delays, single_crossing
 
 ROWS = 1
@@ -19,17 +18,9 @@ STAGES = ["early1", "eramp", "early2", "early5", "late1", "ramp1", "ramp", "late
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    plot = read_plot(folder / "overlap.raw", temperature=float(os.environ["SIGNOFF_TEMP"]), supply=vdd,
-                     tstop=TSTOP)
+    plot, vdd, vector = run_plot("overlap.raw", TSTOP, missing=SystemExit)
     time = plot["time"]
     half = vdd / 2
-
-    def vector(name):
-        if name not in plot:
-            raise SystemExit(f"overlap.raw holds no vector {name}")
-        return plot[name]
 
     # OVERLAP AND FALL ORDER AT THE FAR END
     overlaps, leads, rises = [], [], []

@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from dhomark.rawfile import read_plot
+from dhomark.rawfile import run_plot
 from dhomark.readout import charge, crossings, latched_bits, level, shifted_bits, word
 
 COLUMNS = 8
@@ -27,18 +27,9 @@ BEFORE_READ = 50e-9        # cell state is taken this long before the word line 
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vlogic = float(os.environ["SIGNOFF_VLOGIC"])
-    plot = read_plot(folder / "vote.raw", temperature=float(os.environ["SIGNOFF_TEMP"]), supply=vdd,
-                     tstop=TSTOP)
+    plot, vdd, vector = run_plot("vote.raw", TSTOP, missing=SystemExit)
     time = plot["time"]
-    threshold = vlogic / 2
-
-    def vector(name):
-        if name not in plot:
-            raise SystemExit(f"vote.raw holds no vector {name}")
-        return plot[name]
+    threshold = float(os.environ["SIGNOFF_VLOGIC"]) / 2
 
     # MODE
     if crossings(time, vector("v(vote)"), threshold).size != 1:

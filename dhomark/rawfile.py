@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import numpy as np
@@ -187,3 +188,22 @@ def check_monitor(plot, name, expected, tolerance, label, where):
     if error[worst] > tolerance:
         raise RawfileError(
             f"{where}: {label} {plot[name][worst]:.6g} at point {worst}, expected {expected:.6g}")
+
+
+def run_plot(raw_name, tstop, missing=ValueError):
+    """The one plot of a signoff run's rawfile, checked against the run it belongs to.
+
+    The file `raw_name` is read from $SIGNOFF_DIR and checked against $SIGNOFF_TEMP,
+    $SIGNOFF_VDD and the deck's `tstop` (see read_plots). Returns the plot, the supply
+    and a lookup of vectors by name that raises `missing` for a vector the file lacks.
+    """
+    supply = float(os.environ["SIGNOFF_VDD"])
+    plot = read_plot(Path(os.environ["SIGNOFF_DIR"]) / raw_name, temperature=float(os.environ["SIGNOFF_TEMP"]),
+                     supply=supply, tstop=tstop)
+
+    def vector(name):
+        if name not in plot:
+            raise missing(f"{raw_name} holds no vector {name}")
+        return plot[name]
+
+    return plot, supply, vector

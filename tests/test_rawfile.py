@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dhomark.rawfile import RawfileError, read_plot, read_plots
+from dhomark.rawfile import RawfileError, read_plot, read_plots, run_plot
 
 CASES = Path(__file__).parent / "cases"
 NOMINAL = dict(temperature=27, supply=1.8, tstop=10e-9)
@@ -155,3 +155,20 @@ def test_complex_plot_has_no_monitor_values():
         read_plot(CASES / "ac.raw", temperature=27, supply=None)
     with pytest.raises(RawfileError, match="no transient plot"):
         read_plot(CASES / "ac.raw", temperature=None, supply=None, tstop=1e-9)
+
+
+def test_run_plot_reads_the_run_folder(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    plot, supply, vector = run_plot("good.raw", 10e-9)
+    assert supply == 1.8
+    assert vector("v(out)") is plot["v(out)"]
+    with pytest.raises(ValueError, match=r"good\.raw holds no vector v\(nothere\)"):
+        vector("v(nothere)")
+    _, _, vector = run_plot("good.raw", 10e-9, missing=SystemExit)
+    with pytest.raises(SystemExit):
+        vector("v(nothere)")
+    monkeypatch.setenv("SIGNOFF_TEMP", "70")
+    with pytest.raises(RawfileError, match="temperature"):
+        run_plot("good.raw", 10e-9)
