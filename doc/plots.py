@@ -128,7 +128,8 @@ def id_use_plot(run, out):
     figure, axes = plt.subplots(1, 2, figsize=SIZE)
 
     # ID ERROR PER READ
-    # The model's floor: a kept bit's error below about 1e-15 prints as zero, so the bars stop there.
+    # The model's floor: a kept bit's error below about 1e-15 prints as zero or about 1e-16, and a bar
+    # with a zero figure is drawn up to 1e-16.
     floor = 1e-16
     width = 0.27
     for offset, (name, label) in zip((-width, 0, width), modes):
