@@ -256,7 +256,11 @@ they compare as two samples each.
 
 ### Run times
 
-The latest clean-clone `.ci/run` with an empty HOME, on commit bfd6357 with the vote deck, took 19.2
+The latest clean-clone `.ci/run` with an empty HOME, on commit fadb547 (the post scripts sharing one
+rawfile reader), took 24.1 minutes of wall time and 153.3 CPU-minutes on eight cores (user 148.6, sys
+4.7, from `time`), with every figure equal to the run on bfd6357 and all three configurations SIGNOFF
+PASS; its ngspice runs were slower than on bfd6357 for the same decks (a macro run 6.8 to 7.6 minutes, a
+vote run 3.9 to 4.0). On commit bfd6357 with the vote deck CI took 19.2
 minutes of wall time and 124.0 CPU-minutes on eight cores (user 119.5, sys 4.5, from `time`); all three
 configurations ended SIGNOFF PASS with the five planted faults caught, and every figure of the rows
 above came out as in the run on ae6b12b. In it the spec group of `dhomark` took 16.5 minutes, a macro
@@ -290,7 +294,7 @@ Two commands, from the repository root:
 
 Both depend on `make deps`, which installs `requirements.txt` into the Python on the PATH. `make id`
 gives bit i of the ID as cell 8 x row + column, and bit 0 is the first bit out of SDO; the mask's bit c
-is column c of row 0. In a fresh clone with an empty HOME on commit 5cd6861 it took 8.1 minutes, beside a CI run, and ended with `tt_sample_1: ID 0x3aedb780717f8c53, row-0 mask 0x21` and `tt_sample_2: ID 0xfa520f0ffce4efe4, row-0 mask 0xa0`. `make check` is the test command that CI runs through `.ci/run`. Other
+is column c of row 0. In a fresh clone with an empty HOME on commit fadb547 it took 7.1 minutes and ended with `tt_sample_1: ID 0x3aedb780717f8c53, row-0 mask 0x21` and `tt_sample_2: ID 0xfa520f0ffce4efe4, row-0 mask 0xa0`. `make check` is the test command that CI runs through `.ci/run`. Other
 targets: `make layout` (GDS into `build/gds/`), `make flow` (the sequencer through the stock OpenROAD
 flow into `build/flow/`), `make plots` (the datasheet's plots, from the last `make check`), `make
 crossings` (outside CI, about 10 minutes on eight cores) and `make macro-extracted` (outside CI, about
