@@ -1,4 +1,10 @@
-PYTHON ?= python3
+# PYTHON
+# Every Python step runs in a virtual environment under build/, because the distribution's python3
+# refuses pip installs into itself. Its bin goes first on PATH, so that signoff's benches ("python3
+# benches/...") run in it too.
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
 # The layout scripts need the klayout module, which the machine's EDA Python carries.
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIG := signoff/dhomark.toml
@@ -12,8 +18,12 @@ all: cosim levels layout
 include mk/sequencer.mk
 
 # The benches and tests import these, so the two user commands install them first.
-deps:
+deps: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 levels:
 	$(PYTHON) levels/make_levels.py
