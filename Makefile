@@ -27,31 +27,39 @@ $(VENV)/installed: requirements.txt
 
 levels:
 	$(PYTHON) levels/make_levels.py
-	git diff --exit-code -- levels/dh_array.spice levels/dh_macro.spice levels/dh_macro_sim.spice
+	git diff --exit-code -- levels/dh_array.spice levels/dh_macro.spice levels/dh_macro_sim.spice \
+		levels/dh_array128.spice levels/dh_macro128.spice levels/dh_macro128_sim.spice
 
-layout: build/gds/dh_bitcell.gds build/gds/dh_array.gds $(PERIPHERY:%=build/gds/%.gds) build/gds/dh_macro.gds \
-	build/lef/dh_macro.lef build/lef/dh_macro_pins.rst
+layout: build/gds/dh_bitcell.gds $(PERIPHERY:%=build/gds/%.gds) \
+	build/gds/dh_array.gds build/gds/dh_macro.gds build/lef/dh_macro.lef build/lef/dh_macro_pins.rst \
+	build/gds/dh_array128.gds build/gds/dh_macro128.gds build/lef/dh_macro128.lef build/lef/dh_macro128_pins.rst
 
 build/gds/dh_bitcell.gds: layout/dh_bitcell.py
 	$(KLAYOUT_PYTHON) layout/dh_bitcell.py $@
 
-build/gds/dh_array.gds: layout/dh_array.py layout/dh_bitcell.py
-	$(KLAYOUT_PYTHON) layout/dh_array.py $@
+# The array and the macro in two variants from the same scripts: 8 logical rows of eight cells, and
+# 16 in the files whose names end in 128 (the stem of the rules below).
+ROWS_OF = $(if $*,16,8)
+
+build/gds/dh_array.gds build/gds/dh_array128.gds: build/gds/dh_array%.gds: layout/dh_array.py layout/dh_bitcell.py \
+		dhomark/wiring.py
+	$(KLAYOUT_PYTHON) layout/dh_array.py $@ --rows $(ROWS_OF)
 
 # The macro: the array and the periphery leaves placed by abutment, with the straps between them.
-build/gds/dh_macro.gds: layout/dh_macro.py layout/slices.py layout/dh_bitcell.py dhomark/wiring.py \
-		build/gds/dh_array.gds $(PERIPHERY:%=build/gds/%.gds)
-	$(KLAYOUT_PYTHON) layout/dh_macro.py build/gds $@
+build/gds/dh_macro.gds build/gds/dh_macro128.gds: build/gds/dh_macro%.gds: layout/dh_macro.py layout/slices.py \
+		layout/dh_bitcell.py dhomark/wiring.py build/gds/dh_array%.gds $(PERIPHERY:%=build/gds/%.gds)
+	$(KLAYOUT_PYTHON) layout/dh_macro.py build/gds $@ --rows $(ROWS_OF)
 
 # Its LEF, written by Magic from the GDS.
-build/lef/dh_macro.lef: build/gds/dh_macro.gds layout/dh_macro_lef.tcl
+build/lef/dh_macro.lef build/lef/dh_macro128.lef: build/lef/dh_macro%.lef: build/gds/dh_macro%.gds \
+		layout/dh_macro_lef.tcl
 	mkdir -p build/lef
-	GDS=$(abspath $<) LEF=$(abspath $@) magic -dnull -noconsole \
-		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dh_macro_lef.tcl > build/lef/dh_macro.log 2>&1
+	GDS=$(abspath $<) LEF=$(abspath $@) ROWS=$(ROWS_OF) magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dh_macro_lef.tcl > $(@:.lef=.log) 2>&1
 	test -s $@
 
 # The datasheet's pin table, from the LEF; doc/ holds its copy, which signoff compares with this one.
-build/lef/dh_macro_pins.rst: build/lef/dh_macro.lef layout/lef_pins.py
+build/lef/dh_macro_pins.rst build/lef/dh_macro128_pins.rst: build/lef/%_pins.rst: build/lef/%.lef layout/lef_pins.py
 	$(PYTHON) layout/lef_pins.py $< $@
 
 build/gds/dh_%.gds: layout/dh_%.py layout/dh_bitcell.py
@@ -65,7 +73,8 @@ plots: deps layout
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/gds/plots/dh_column_slice.gds doc/dh_column_slice.png --pixels 900 --bar 2
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/gds/plots/dh_row_slice.gds doc/dh_row_slice.png --pixels 1400 --bar 5
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/gds/dh_macro.gds doc/dh_macro_layout.png --pixels 1000 --bar 20
-	cp build/lef/dh_macro_pins.rst doc/dh_macro_pins.rst
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/gds/dh_macro128.gds doc/dh_macro128_layout.png --pixels 1000 --bar 20
+	cp build/lef/dh_macro_pins.rst build/lef/dh_macro128_pins.rst doc/
 	$(PYTHON) doc/plots.py build/signoff/dhomark/spec doc
 
 # The sequencer through the stock OpenROAD flow into build/flow, with its timing and routing figures.

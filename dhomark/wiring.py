@@ -6,6 +6,7 @@ from dataclasses import dataclass
 CELL_WIDTH = 7.3           # um
 CELL_HEIGHT = 13.4         # um
 ROWS = COLUMNS = 8
+ROW_COUNTS = (8, 16)       # the two variants: dh_macro (64 bits) and dh_macro128; the columns stay eight
 RING = 1                   # ring cells at each end of a line
 
 # FLOORPLAN
@@ -22,6 +23,13 @@ PIN_STUB = 0.385               # um, from the word-line driver's frame to the ma
 # estimated as well.
 WIRE = 0.1                 # fF per um of metal outside the extracted leaves
 RESISTANCE = 0.9           # ohm per um, minimum-width metal1 or metal2
+
+
+def cell_name(base, rows=ROWS):
+    """A cell of the variant with `rows` logical rows: dh_array and dh_array128, dh_macro and dh_macro128."""
+    if rows not in ROW_COUNTS:
+        raise ValueError(f"{rows} rows: the variants have {' or '.join(map(str, ROW_COUNTS))}")
+    return base if rows == ROWS else f"{base}{rows * COLUMNS}"
 
 
 @dataclass
@@ -64,18 +72,19 @@ def control_strap():
     return Line(outside, outside)
 
 
-def bitline():
+def bitline(rows=ROWS):
+    """BL or BLB: through a ring cell at each end and one core cell of each row."""
     ring = 2 * RING * CELL_WIDTH
-    return Line(ring, ring + ROWS * CELL_WIDTH)
+    return Line(ring, ring + rows * CELL_WIDTH)
 
 
-def skew_line():
+def skew_line(rows=ROWS):
     """SKL or SKR: the ring cells of all eight bit rows and the strap that joins them.
 
     The resistance runs from the driver on the right edge along the first bit row, up the strap
-    and back along the farthest bit row.
+    and back along the farthest bit row, each the width of the array with its ring.
     """
     strap = COLUMNS * CELL_HEIGHT
     ring = COLUMNS * 2 * RING * CELL_WIDTH
-    across = (ROWS + 2 * RING) * CELL_WIDTH
+    across = (rows + 2 * RING) * CELL_WIDTH
     return Line(strap + ring, 2 * across + strap)

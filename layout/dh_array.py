@@ -1,23 +1,26 @@
+import argparse
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from dh_bitcell import (AXIS, BITLINE_Y, HEIGHT, MET1, MET2, SKEW_Y, TEXT, TRIGN_X, TRIGP_X, VARIANTS, WIDTH, WL_X,
                         make_cell, new_layout)
 
-ROWS = COLUMNS = 8
+from dhomark.wiring import COLUMNS, ROW_COUNTS, ROWS, cell_name
 
 # TILING
 # The row lines run vertically in the cell, so logical row r is drawn as column r + 1 of the tiling
-# and logical column c as its row c + 1; the ring takes tiling row and column 0 and 9. Every other
-# column is mirrored in x, so that neighbours share the ground island on their common edge.
+# and logical column c as its row c + 1; the ring takes tiling rows 0 and 9 and tiling columns 0 and
+# rows + 1. Every other column is mirrored in x, so that neighbours share the ground island on their
+# common edge.
 
 
-def variant(column, row):
-    ring_column = column in (0, COLUMNS + 1)
-    ring_row = row in (0, ROWS + 1)
+def variant(column, row, rows=ROWS):
+    ring_column = column in (0, rows + 1)
+    ring_row = row in (0, COLUMNS + 1)
     if ring_column and ring_row:
         return "corner"
     if ring_row:
@@ -27,13 +30,13 @@ def variant(column, row):
     return "ring_column" if ring_column else "core"
 
 
-def build():
+def build(rows=ROWS):
     layout = new_layout()
     cells = {name: make_cell(layout, name) for name in VARIANTS}
-    top = layout.create_cell("dh_array")
-    for column in range(COLUMNS + 2):
-        for row in range(ROWS + 2):
-            cell = cells[variant(column, row)]
+    top = layout.create_cell(cell_name("dh_array", rows))
+    for column in range(rows + 2):
+        for row in range(COLUMNS + 2):
+            cell = cells[variant(column, row, rows)]
             if column % 2:
                 place = db.DTrans(db.DTrans.M90, (column + 1) * WIDTH, row * HEIGHT)
             else:
@@ -47,7 +50,7 @@ def build():
     def track(column, x):
         return column * WIDTH + (WIDTH - x if column % 2 else x)
 
-    for row in range(ROWS):
+    for row in range(rows):
         column = row + 1
         for name, x in (("TRIGN", TRIGN_X), ("TRIGP", TRIGP_X), ("WL", WL_X)):
             label(MET2, track(column, x), 2.0, f"{name}{row}")
@@ -63,6 +66,10 @@ def build():
 
 
 if __name__ == "__main__":
-    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/dh_array.gds")
+    parser = argparse.ArgumentParser(description="Tile the bit cell into the array with its dummy ring.")
+    parser.add_argument("gds", nargs="?", default="build/gds/dh_array.gds")
+    parser.add_argument("--rows", type=int, choices=ROW_COUNTS, default=ROWS, help="logical rows of eight cells")
+    arguments = parser.parse_args()
+    out = Path(arguments.gds)
     out.parent.mkdir(parents=True, exist_ok=True)
-    build().write(str(out))
+    build(arguments.rows).write(str(out))

@@ -1,3 +1,4 @@
+import argparse
 import sys
 from pathlib import Path
 
@@ -10,21 +11,20 @@ from dh_bitcell import (AXIS, BITLINE_Y, BOUNDARY, HEIGHT, MET1, MET2, MET3, MET
 from slices import frame
 
 from dhomark import wiring
-
-ROWS = COLUMNS = 8
+from dhomark.wiring import COLUMNS, ROW_COUNTS, ROWS, cell_name
 
 # FLOORPLAN
-# The array's tiling origin is the macro's origin. Row r's lines leave the array's bottom edge in
-# tiling column r + 1, so row slice r sits under that column: dh_trigdrv abuts the array and
-# dh_wldrv sits below it, both mirrored where the array's column is. Bit c's bitlines leave the
-# left edge in tiling row c + 1, where its column slice abuts (dh_outlatch, dh_colsa, dh_blpre from
-# the left; dh_blpre meets the bitlines). The skew lines' live ends in tiling row 1 on the right
-# edge meet the two skew drivers by abutment: SKL's driver on the row's bottom half, SKR's copy
-# mirrored on its top half. Nothing is routed: every line that does not abut is a straight strap.
+# The macro has 8 or 16 logical rows of eight cells (dh_macro, dh_macro128), each a tiling column
+# of the array, so only its width grows with the row count. The array's tiling origin is the
+# macro's origin. Row r's lines leave the array's bottom edge in tiling column r + 1, so row slice r
+# sits under that column: dh_trigdrv abuts the array and dh_wldrv sits below it, both mirrored
+# where the array's column is. Bit c's bitlines leave the left edge in tiling row c + 1, where its
+# column slice abuts (dh_outlatch, dh_colsa, dh_blpre from the left; dh_blpre meets the bitlines).
+# The skew lines' live ends in tiling row 1 on the right edge meet the two skew drivers by
+# abutment: SKL's driver on the row's bottom half, SKR's copy mirrored on its top half. Nothing is
+# routed: every line that does not abut is a straight strap.
 COLUMN_SLICE = ("dh_outlatch", "dh_colsa", "dh_blpre")
 ROW_SLICE = ("dh_trigdrv", "dh_wldrv")
-ARRAY_WIDTH = (COLUMNS + 2) * WIDTH
-ARRAY_HEIGHT = (ROWS + 2) * HEIGHT
 
 # LEAF PORTS (leaf coordinates, um, read from the leaf scripts' labels)
 TRIG_X = 6.65          # dh_trigdrv's TRIG on met2 at its bottom edge; dh_wldrv keeps 6.3 to 7.0 clear
@@ -74,13 +74,14 @@ def via_stack(d, x, y, top=MET4):
         d.box(MET3, x - 0.165, y + 0.45, x + 0.165, y + 0.9)
 
 
-def build(gds_folder):
+def build(gds_folder, rows=ROWS):
     layout = new_layout()
-    leaves = {name: leaf(layout, gds_folder, name) for name in ("dh_array",) + COLUMN_SLICE + ROW_SLICE
-              + ("dh_skewdrv",)}
-    frames = {name: frame(cell) for name, cell in leaves.items() if name != "dh_array"}
-    top = layout.create_cell("dh_macro")
-    place(top, leaves["dh_array"], db.DTrans(0, 0))
+    array = cell_name("dh_array", rows)
+    array_width = (rows + 2) * WIDTH
+    leaves = {name: leaf(layout, gds_folder, name) for name in (array,) + COLUMN_SLICE + ROW_SLICE + ("dh_skewdrv",)}
+    frames = {name: frame(cell) for name, cell in leaves.items() if name != array}
+    top = layout.create_cell(cell_name("dh_macro", rows))
+    place(top, leaves[array], db.DTrans(0, 0))
     d = Drawing()
     labels = []
 
@@ -91,7 +92,7 @@ def build(gds_folder):
     bottom = trig_bottom - word_height
     # The pins on the bottom edge reach the macro's edge, past the word-line drivers' n-well.
     edge = bottom + leaves["dh_wldrv"].dbbox().bottom
-    for row in range(ROWS):
+    for row in range(rows):
         column = row + 1
         for name, y in (("dh_trigdrv", trig_bottom), ("dh_wldrv", bottom)):
             if column % 2:
@@ -128,9 +129,9 @@ def build(gds_folder):
     # SKEW DRIVERS
     skew = leaves["dh_skewdrv"]
     skew_height = frames["dh_skewdrv"].height()
-    place(top, skew, db.DTrans(ARRAY_WIDTH, HEIGHT))
-    place(top, skew, db.DTrans(db.DTrans.M0, ARRAY_WIDTH, HEIGHT + 2 * skew_height))
-    right = ARRAY_WIDTH + frames["dh_skewdrv"].width()
+    place(top, skew, db.DTrans(array_width, HEIGHT))
+    place(top, skew, db.DTrans(db.DTrans.M0, array_width, HEIGHT + 2 * skew_height))
+    right = array_width + frames["dh_skewdrv"].width()
     labels.append((MET1, right - 0.1, HEIGHT + SKEW_IN_Y, "SKL_EN"))
     labels.append((MET1, right - 0.1, HEIGHT + 2 * skew_height - SKEW_IN_Y, "SKR_EN"))
 
@@ -146,9 +147,9 @@ def build(gds_folder):
         d.via1(vss_x, (bit + 1) * HEIGHT + AXIS)
     d.box(MET1, vss_x - 0.15, AXIS - 0.24, 0, AXIS + 0.24)
     d.via1(vss_x, AXIS)
-    d.box(MET1, vss_x - 0.15, trig_bottom - 0.24, ARRAY_WIDTH, trig_bottom + 0.24)
+    d.box(MET1, vss_x - 0.15, trig_bottom - 0.24, array_width, trig_bottom + 0.24)
     d.via1(vss_x, trig_bottom)
-    for column_left, x in ((0, VSS_STACK_X), (ARRAY_WIDTH - WIDTH, ARRAY_WIDTH - VSS_STACK_X)):
+    for column_left, x in ((0, VSS_STACK_X), (array_width - WIDTH, array_width - VSS_STACK_X)):
         via_stack(d, x, trig_bottom)
         d.box(MET4, column_left + 0.2, trig_bottom - 0.5, column_left + WIDTH - 0.2, PLATE_MARGIN)
     labels.append((MET2, vss_x, edge + 0.1, "VSS"))
@@ -157,15 +158,15 @@ def build(gds_folder):
     # The word-line drivers' rail on the bottom edge, widened to the macro's edge, reaches the array's
     # bottom rail through a met2 strap under each ring corner cell; every other leaf's VDD rail abuts
     # the array's.
-    d.box(MET1, VDD_STRAP_X - 0.2, edge, ARRAY_WIDTH - VDD_STRAP_X + 0.2, bottom + 0.24)
-    for x in (VDD_STRAP_X, ARRAY_WIDTH - VDD_STRAP_X):
+    d.box(MET1, VDD_STRAP_X - 0.2, edge, array_width - VDD_STRAP_X + 0.2, bottom + 0.24)
+    for x in (VDD_STRAP_X, array_width - VDD_STRAP_X):
         d.box(MET2, x - CONTROL_STRAP / 2, bottom, x + CONTROL_STRAP / 2, 0)
         d.via1(x, bottom)
         d.via1(x, 0)
     labels.append((MET1, WIDTH + 3.0, bottom, "VDD"))
 
     d.labels = labels
-    straps = emit(layout, "dh_macro_straps", d)
+    straps = emit(layout, f"{top.name}_straps", d)
     place(top, straps, db.DTrans(0, 0))
     # The ports are the macro's own: move the labels up from the strap cell into the top cell.
     for layer in TEXT.values():
@@ -181,23 +182,32 @@ def build(gds_folder):
     top.shapes(layout.layer(*BOUNDARY)).insert(extent)
     top.transform(db.DTrans(-extent.left, -extent.bottom))
 
-    check_estimates(trig_height, word_height, edge)
+    check_estimates(rows, trig_height, word_height, edge, leaves[array].dbbox_per_layer(layout.layer(*BOUNDARY)))
     return layout
 
 
-def check_estimates(trig_height, word_height, edge):
-    """The decks' estimate of the wire outside every leaf is the drawn strap lengths."""
+def check_estimates(rows, trig_height, word_height, edge, array_frame):
+    """The decks' estimate of the wire outside every leaf is the drawn strap lengths, and each line's
+    resistance runs over the drawn array: a bitline across it, a skew line across it twice and up the
+    strap in the left ring column between the two ring rows."""
     drawn = {"TRIGGER_DRIVER_HEIGHT": trig_height, "WORD_DRIVER_HEIGHT": word_height,
-             "CONTROL_STRAP": HEIGHT - edge}
+             "CONTROL_STRAP": HEIGHT - edge, "bitline": array_frame.width(),
+             "skew_line": 2 * array_frame.width() + array_frame.height() - 2 * HEIGHT}
     stated = {"TRIGGER_DRIVER_HEIGHT": wiring.TRIGGER_DRIVER_HEIGHT, "WORD_DRIVER_HEIGHT": wiring.WORD_DRIVER_HEIGHT,
-              "CONTROL_STRAP": wiring.control_strap().outside_um}
+              "CONTROL_STRAP": wiring.control_strap().outside_um, "bitline": wiring.bitline(rows).total_um,
+              "skew_line": wiring.skew_line(rows).total_um}
     for key, value in drawn.items():
         if abs(value - stated[key]) > 0.005:
             raise SystemExit(f"dhomark/wiring.py states {key} = {stated[key]} um, the macro draws {value:.3f} um")
 
 
 if __name__ == "__main__":
-    gds_folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
-    out = Path(sys.argv[2] if len(sys.argv) > 2 else gds_folder / "dh_macro.gds")
+    parser = argparse.ArgumentParser(description="Assemble the macro from the GDS of the array and the leaves.")
+    parser.add_argument("gds_folder", nargs="?", default="build/gds")
+    parser.add_argument("gds", nargs="?")
+    parser.add_argument("--rows", type=int, choices=ROW_COUNTS, default=ROWS, help="logical rows of eight cells")
+    arguments = parser.parse_args()
+    gds_folder = Path(arguments.gds_folder)
+    out = Path(arguments.gds or gds_folder / f"{cell_name('dh_macro', arguments.rows)}.gds")
     out.parent.mkdir(parents=True, exist_ok=True)
-    build(gds_folder).write(str(out))
+    build(gds_folder, arguments.rows).write(str(out))
