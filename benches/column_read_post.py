@@ -1,3 +1,4 @@
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -9,22 +10,22 @@ import numpy as np
 from dhomark.rawfile import run_plot
 from dhomark.readout import crossings, latched_bits, level, lowest_high, low_node_peak, pulse, split_at
 
-CELLS = 8
-TSTOP = 41e-6
+FIRST = 1e-6               # the deck's t_first and t_cell
+CELL_TIME = 5e-6
 BEFORE_READ = 50e-9        # cell state is taken this long before its word line rises
 HOLD_SAMPLE = 250e-9       # Q is sampled this long after SAE falls, while the latch holds
 
 
-def read_column(time, vector, vdd, vlogic):
-    """Figures of the eight reads; vector(name) returns a saved vector or raises."""
+def read_column(time, vector, vdd, vlogic, cells=8):
+    """Figures of the column's reads, one a cell; vector(name) returns a saved vector or raises."""
     sense_rises = crossings(time, vector("v(sae)"), vlogic / 2)
     sense_falls = crossings(time, vector("v(sae)"), vlogic / 2, rising=False)
-    if sense_rises.size != CELLS or sense_falls.size != CELLS:
-        raise ValueError(f"SAE rose {sense_rises.size} and fell {sense_falls.size} times, expected {CELLS}")
+    if sense_rises.size != cells or sense_falls.size != cells:
+        raise ValueError(f"SAE rose {sense_rises.size} and fell {sense_falls.size} times, expected {cells}")
 
     # EACH READ
     states, outputs, splits, low_nodes = [], [], [], []
-    for cell in range(CELLS):
+    for cell in range(cells):
         left, right = vector(f"v(xc{cell}.vl)"), vector(f"v(xc{cell}.vr)")
         try:
             word_rise, word_fall = pulse(time, vector(f"v(wl{cell})"), vdd / 2, 0.0, time[-1])
@@ -50,10 +51,14 @@ def read_column(time, vector, vdd, vlogic):
 
 
 def main():
-    plot, vdd, vector = run_plot("column_read.raw", TSTOP)
+    parser = argparse.ArgumentParser(description="Figures of one run of a column-slice deck.")
+    parser.add_argument("--cells", type=int, default=8, help="cells on the bitlines (8, or 16 in column_read16)")
+    parser.add_argument("--raw", default="column_read.raw", help="the deck's rawfile in its run folder")
+    arguments = parser.parse_args()
+    plot, vdd, vector = run_plot(arguments.raw, FIRST + arguments.cells * CELL_TIME)
 
     try:
-        figures = read_column(plot["time"], vector, vdd, float(os.environ["SIGNOFF_VLOGIC"]))
+        figures = read_column(plot["time"], vector, vdd, float(os.environ["SIGNOFF_VLOGIC"]), arguments.cells)
     except ValueError as error:
         raise SystemExit(str(error))
     for name, value in figures.items():

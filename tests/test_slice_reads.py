@@ -46,9 +46,10 @@ def lookup(vectors):
 # 4 + 5k to 5 + 5k us, as in the deck.
 
 def column_waves(states, splits, invert_q=False):
-    time = np.arange(0, 41e-6, 2e-9)
-    vectors = {"v(sae)": steps(time, [(t, VDD) for k in range(8) for t in [4e-6 + 5e-6 * k]]
-                               + [(5e-6 + 5e-6 * k, 0.0) for k in range(8)])}
+    cells = len(states)
+    time = np.arange(0, 1e-6 + 5e-6 * cells, 2e-9)
+    vectors = {"v(sae)": steps(time, [(4e-6 + 5e-6 * k, VDD) for k in range(cells)]
+                               + [(5e-6 + 5e-6 * k, 0.0) for k in range(cells)])}
     bitline, complement, q = [], [], []
     for k, (state, split) in enumerate(zip(states, splits)):
         start = 1e-6 + 5e-6 * k
@@ -92,6 +93,18 @@ def test_column_read_counts_an_inverted_output_as_a_miss():
     figures = column_read.read_column(time, lookup(vectors), VDD, VDD)
     assert figures["bits_matched"] == 0
     assert "q_high_min_v" in figures
+
+
+def test_column_read_of_sixteen_cells():
+    states = STATES + [1 - state for state in STATES]
+    splits = SPLITS[:4] + [0.7] + SPLITS[5:] + SPLITS
+    time, vectors = column_waves(states, splits)
+    figures = column_read.read_column(time, lookup(vectors), VDD, VDD, cells=16)
+    assert figures["bits_matched"] == 16
+    assert figures["ones"] == 8
+    assert figures["bitline_split_min_v"] == pytest.approx(0.7, abs=0.01)
+    with pytest.raises(ValueError):
+        column_read.read_column(time, lookup(vectors), VDD, VDD)
 
 
 def test_column_read_rejects_a_missing_pulse_or_vector():
