@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from dhomark import counts, model, noise, reliability, wiring
+from dhomark import counts, decision, model, noise, reliability, wiring
 from dhomark.bench import MONITOR, Conditions, chunk_seed, held_difference, prepare, run_batch, seeded_header
 from dhomark.rawfile import read_plot
 from dhomark.searches import nominal_searches
@@ -19,6 +19,14 @@ SKEW_FANOUT = 40           # cells on one skew driver (64 in the macro)
 REFERENCE = (1.80, 27.0)
 SUPPLY_TEMPERATURE = [(1.62, 0.0), (1.62, 70.0), (1.98, 0.0), (1.98, 70.0)]
 TSTOP = 10e-9
+# A run that leaves a cell undecided is rerun to the next stop, up to the sequencer's window.
+# To 100 ns ngspice's largest step stays the 50 ps tstep, so the rerun repeats the first run's
+# points. Over the window the cap is 1 ns and the truncation error is held tighter instead,
+# because a 100 ps cap at the default tolerances turned cells over in the race.
+FINE_STOP = 100e-9
+STAGES = (TSTOP, FINE_STOP, decision.WINDOW)
+LONG_STEP = 1e-9
+LONG_TOLERANCES = "trtol=1 reltol=1e-4"
 TRIG_WIRE = f"{wiring.row_line().capacitance_ff:.2f}f"    # outside the cells, as in the macro
 SKEW_WIRE = f"{wiring.skew_line().capacitance_ff * SKEW_FANOUT / (wiring.ROWS * wiring.COLUMNS):.2f}f"
 HOLD = "0.1"
@@ -34,7 +42,13 @@ def cases(conditions):
     return runs
 
 
-def deck(conditions, header, prefix, branch_voltage, runs):
+def transient(stop):
+    if stop <= FINE_STOP:
+        return [f"tran 50p {stop:g}"]
+    return [f"option {LONG_TOLERANCES}", f"tran 50p {stop:g} 0 {LONG_STEP:g}"]
+
+
+def deck(conditions, header, prefix, branch_voltage, runs, stop=TSTOP):
     lines = [
         "* population of free bit cells",
         f".include {header}",
@@ -72,8 +86,7 @@ def deck(conditions, header, prefix, branch_voltage, runs):
         lines.append(f"Rhr{cell} hr{cell} sr{cell} {HOLD}")
 
     held = " ".join(f"i(vhl{cell}) i(vhr{cell})" for cell in range(CHUNK))
-    latches = " ".join(f"v(x{cell}.vl) v(x{cell}.vr)" for cell in range(CHUNK))
-    latches += " " + " ".join(f"v(trigp{row})" for row in range(CHUNK // ROW))
+    latches = decision.saved(CHUNK, ROW)
     # With KLU a run takes about a fifth less time than with the solver ngspice uses here without the
     # option, for the same figures (population at tt, two samples, run with each).
     lines += ["", ".options klu"]
@@ -90,7 +103,7 @@ def deck(conditions, header, prefix, branch_voltage, runs):
             f"alter vskl dc={supply if left else 0}",
             f"alter vskr dc={supply if right else 0}",
             f"save v(tmon) v(vmon) {latches}",
-            f"tran 50p {TSTOP}",
+            *transient(stop),
             f"write {prefix}{name}.raw v(tmon) v(vmon) {latches}",
             "destroy all",
         ]
@@ -98,35 +111,40 @@ def deck(conditions, header, prefix, branch_voltage, runs):
     return lines
 
 
-def bits(plot, supply):
-    left = np.array([plot[f"v(x{cell}.vl)"][-1] for cell in range(CHUNK)])
-    right = np.array([plot[f"v(x{cell}.vr)"][-1] for cell in range(CHUNK)])
-    split = np.abs(left - right)
-    if np.any(split < 0.5 * supply):
-        undecided = np.flatnonzero(split < 0.5 * supply)
-        raise SystemExit(f"{undecided.size} cells undecided at {TSTOP * 1e9:.0f} ns, first {undecided[:5]}")
-    return (left > right).astype(int)
-
-
 def chunk(conditions, number, branch_voltage, runs):
-    """Held branch difference and the bits of every run for one chunk of cells."""
+    """Held branch difference and the generation of every run for one chunk of cells.
+
+    A run that leaves a cell undecided is rerun in a second ngspice process to the next stop.
+    The rerun holds the same netlist and seed, so its held currents must equal the first.
+    """
     header = seeded_header(conditions.header, conditions.folder, chunk_seed(conditions.seed, number), f"chunk{number}")
     prefix = f"chunk{number}_"
     run_batch(deck(conditions, header, prefix, branch_voltage, runs), conditions.folder, f"{prefix}population")
-
     held = read_plot(conditions.folder / f"{prefix}held.raw", temperature=REFERENCE[1], supply=REFERENCE[0])
+    difference = held_difference(held.__getitem__, CHUNK)
 
-    results = {}
+    generations = {}
     for name, supply, temp, _, _ in runs:
-        plot = read_plot(conditions.folder / f"{prefix}{name}.raw", temperature=temp, supply=supply, tstop=TSTOP)
-        results[name] = bits(plot, supply)
-        if name == "reference":
-            decisions = [noise.decision_time(plot["time"], plot[f"v(trigp{cell // ROW})"], plot[f"v(x{cell}.vl)"],
-                                             plot[f"v(x{cell}.vr)"], supply) for cell in range(CHUNK)]
-    return held_difference(held.__getitem__, CHUNK), results, decisions
+        generations[name] = decision.read(conditions.folder / f"{prefix}{name}.raw", CHUNK, ROW, supply, temp, TSTOP)
+
+    reruns = []
+    for stop in STAGES[1:]:
+        slow = [run for run in runs if generations[run[0]].undecided.any()]
+        if not slow:
+            break
+        stage = f"{prefix}{stop * 1e9:.0f}ns_"
+        run_batch(deck(conditions, header, stage, branch_voltage, slow, stop), conditions.folder, f"{stage}population")
+        again = read_plot(conditions.folder / f"{stage}held.raw", temperature=REFERENCE[1], supply=REFERENCE[0])
+        if not np.allclose(held_difference(again.__getitem__, CHUNK), difference, rtol=1e-6, atol=1e-12):
+            raise SystemExit(f"chunk {number}: the rerun to {stop * 1e9:.0f} ns holds other mismatch draws")
+        for name, supply, temp, _, _ in slow:
+            rerun = decision.read(conditions.folder / f"{stage}{name}.raw", CHUNK, ROW, supply, temp, stop)
+            generations[name] = decision.extend(generations[name], rerun)
+            reruns.append(f"chunk {number} {name} to {stop * 1e9:.0f} ns")
+    return difference, generations, reruns
 
 
-def noise_current(conditions, decisions):
+def noise_current(conditions, decision_time):
     """RMS noise of the nominal cell, referred to a current fed into SL (an estimate).
 
     The latch integrates the branch difference from the precharge release until it
@@ -139,10 +157,9 @@ def noise_current(conditions, decisions):
     resistors = noise.poly_resistors(conditions.netlist, "dh_bitcell")
     if resistors:
         raise SystemExit(f"dh_bitcell holds {resistors} poly resistors; check that they make noise before using .noise")
-    decision = float(np.median(decisions))
     frequency, density = noise.simulate(conditions, *REFERENCE)
-    top = 1 / (2 * decision)
-    return noise.integrate(frequency, density, noise.BAND_LOW, top), noise.split(frequency, density, top), decision
+    top = 1 / (2 * decision_time)
+    return noise.integrate(frequency, density, noise.BAND_LOW, top), noise.split(frequency, density, top)
 
 
 def print_model(nominal, parameters, flagged, flips, missed, flip_fraction, decision):
@@ -255,38 +272,50 @@ def main():
 
     parts = [chunk(conditions, number, branch_voltage, runs) for number in range(CELLS // CHUNK)]
     difference = np.concatenate([part[0] for part in parts])
-    results = {name: np.concatenate([part[1][name] for part in parts]) for name, *_ in runs}
-    decisions = np.concatenate([part[2] for part in parts])
+    generations = {name: [part[1][name] for part in parts] for name, *_ in runs}
+    results = {name: np.concatenate([item.bits for item in generations[name]]) for name in generations}
+    reruns = [line for part in parts for line in part[2]]
+    parted = sum(item.parted for items in generations.values() for item in items)
 
     own = (conditions.vdd, conditions.temp)
     own_name = next(name for name, supply, temp, left, right in runs
                     if (supply, temp) == own and not left and not right)
     corners = {name: results[name] for name, supply, temp, left, right in runs
                if (supply, temp) in SUPPLY_TEMPERATURE and not left and not right}
-    flipped = counts.flips(results["reference"], corners)
-    flags = counts.flagged(results["skew_left"], results["skew_right"])
-    worst_name, worst = counts.worst_corner_fraction(results["reference"], corners)
-    missed = counts.missed_count(flipped, flags)
+    figures = counts.population(results["reference"], corners, results[own_name], results["skew_left"],
+                                results["skew_right"])
+    slowest = decision.slowest([item for items in generations.values() for item in items])
+    decision_time = decision.median(np.concatenate([item.times for item in generations["reference"]]))
 
     # Sigma from this run's own held cells, held at V_S as the offset bench holds its
     # population; offset and skew from the offset bench's trip searches on the nominal cell,
     # the skew as the trip shift.
-    noise_rms, noise_parts, decision = noise_current(conditions, decisions)
+    noise_rms, noise_parts = noise_current(conditions, decision_time)
     parameters = model.Parameters.from_trips(difference.std(ddof=1), nominal.trips["none"], nominal.trips["left"],
                                              nominal.trips["right"], noise_rms)
 
     print(f"branch_voltage = {branch_voltage:.4f}")
     print(f"sigma_na = {difference.std(ddof=1) * 1e9:.1f}")
-    print(f"ones_fraction = {counts.ones_fraction(results[own_name]):.4f}")
-    print(f"ones_fraction_reference = {counts.ones_fraction(results['reference']):.4f}")
-    print(f"flip_fraction = {flipped.mean():.4f}")
-    print(f"worst_corner_flip_fraction = {worst:.4f}")
-    print(f"flips = {int(flipped.sum())}")
-    print(f"missed = {missed}")
-    print(f"flagged_fraction = {flags.mean():.4f}")
+    print(f"ones_fraction = {figures.ones_fraction:.4f}")
+    print(f"ones_fraction_reference = {figures.ones_fraction_reference:.4f}")
+    print(f"flip_fraction = {figures.flip_fraction:.4f}")
+    print(f"worst_corner_flip_fraction = {figures.worst_corner_fraction:.4f}")
+    print(f"flips = {figures.flips}")
+    print(f"missed = {figures.missed}")
+    print(f"flagged_fraction = {figures.flagged_fraction:.4f}")
     print(f"agreement = {counts.agreement(results['reference'], difference, -1):.4f}")
-    print(f"# worst single corner: {worst_name}")
-    print_model(nominal, parameters, float(flags.mean()), int(flipped.sum()), missed, float(flipped.mean()), decision)
+    print(f"# worst single corner: {figures.worst_corner}")
+    print(f"t_decide_max_ns = {slowest * 1e9:.3f}")
+    print(f"undecided = {figures.undecided}")
+    print(f"# slowest decision over every cell and generation, from its row's precharge release; undecided "
+          f"counts the cells still split under VDD/2 at {decision.WINDOW * 1e6:g} us in one or more "
+          f"generations, each a flip at its corner and half a one")
+    print(f"# reruns: {', '.join(reruns) if reruns else f'none, every cell decided by {TSTOP * 1e9:.0f} ns'}")
+    if parted:
+        print(f"# {parted} slow cells decided otherwise in a rerun with other steps; each keeps its bit from "
+              f"the earlier record")
+    print_model(nominal, parameters, figures.flagged_fraction, figures.flips, figures.missed, figures.flip_fraction,
+                decision_time)
     print_use(parameters, noise_parts)
 
 
