@@ -7,13 +7,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 # REPORT LAYOUT
+BUILDS = (8, 16)            # rows of dh_macro and dh_macro128
 SECTIONS = {
     "routing": ("route_violations",),
     "timing": ("constraint_warnings", "period_ns", "setup_slack_slow_ns", "hold_slack_slow_ns",
                "setup_slack_fast_ns", "hold_slack_fast_ns"),
-    "design": ("cells", "core_area_um2"),
+    "design": ("cells", "core_area_um2", "trig_ports", "wl_en_ports"),
 }
-COUNTS = {"route_violations", "constraint_warnings", "cells"}
+COUNTS = {"route_violations", "constraint_warnings", "cells", "trig_ports", "wl_en_ports"}
+BUILD_FIGURES = ("route_violations", "setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns",
+                 "hold_slack_fast_ns", "cells", "core_area_um2")
 
 
 class ReportError(Exception):
@@ -31,8 +34,9 @@ def parse_value(key, text):
 
 
 def read_report(text):
-    """Values of the flow report, each read exactly once from its own section."""
-    values = {}
+    """Values of each build in the flow report, each read exactly once from its own section."""
+    builds = {}
+    values = None
     seen = set()
     section = None
     for number, line in enumerate(text.splitlines(), 1):
@@ -42,6 +46,16 @@ def read_report(text):
         if len(words) != 2:
             raise ReportError(f"line {number} is not a key and a value: {line!r}")
         key, value = words
+        if key == "build":
+            rows = int(value[4:]) if value.startswith("rows") and value[4:].isdigit() else None
+            if rows not in BUILDS or rows in builds:
+                raise ReportError(f"line {number}: unknown or repeated build {value!r}")
+            values = builds[rows] = {}
+            seen = set()
+            section = None
+            continue
+        if values is None:
+            raise ReportError(f"line {number}: {key!r} comes before any build")
         if key == "section":
             if value not in SECTIONS or value in seen:
                 raise ReportError(f"line {number}: unknown or repeated section {value!r}")
@@ -54,16 +68,20 @@ def read_report(text):
             raise ReportError(f"line {number}: {key} is given twice")
         values[key] = parse_value(key, value)
 
-    missing = [key for keys in SECTIONS.values() for key in keys if key not in values]
-    if missing:
-        raise ReportError("the report lacks " + ", ".join(missing))
-    return values
+    for rows in BUILDS:
+        if rows not in builds:
+            raise ReportError(f"the report lacks the build of {rows} rows")
+        missing = [key for keys in SECTIONS.values() for key in keys if key not in builds[rows]]
+        if missing:
+            raise ReportError(f"the build of {rows} rows lacks " + ", ".join(missing))
+    return builds
 
 
-def figures(values):
-    """The bench's figures, with the worse of setup and hold at each corner."""
+def build_figures(values, rows):
+    """One build's figures, with the worse of setup and hold at each corner."""
     if values["constraint_warnings"]:
-        raise ReportError(f"check_setup gave {values['constraint_warnings']} warnings, so some paths are untimed")
+        raise ReportError(f"check_setup gave {values['constraint_warnings']} warnings at {rows} rows, "
+                          "so some paths are untimed")
 
     # OpenSTA gives a huge slack when no path is constrained at all, so a slack must lie within one period.
     period = values["period_ns"]
@@ -71,21 +89,33 @@ def figures(values):
         for check in ("setup", "hold"):
             key = f"{check}_slack_{corner}_ns"
             if not abs(values[key]) < period:
-                raise ReportError(f"{key} = {values[key]} is beyond the {period} ns period")
+                raise ReportError(f"{key} = {values[key]} at {rows} rows is beyond the {period} ns period")
     if values["cells"] == 0 or values["core_area_um2"] <= 0:
-        raise ReportError("the routed design is empty")
+        raise ReportError(f"the routed design of {rows} rows is empty")
+    for bus in ("trig", "wl_en"):
+        if values[f"{bus}_ports"] != rows:
+            raise ReportError(f"the build of {rows} rows has {values[f'{bus}_ports']} {bus} ports")
 
     return {
         "route_violations": values["route_violations"],
         "slack_slow_ns": min(values["setup_slack_slow_ns"], values["hold_slack_slow_ns"]),
         "slack_fast_ns": min(values["setup_slack_fast_ns"], values["hold_slack_fast_ns"]),
-        "setup_slack_slow_ns": values["setup_slack_slow_ns"],
-        "hold_slack_slow_ns": values["hold_slack_slow_ns"],
-        "setup_slack_fast_ns": values["setup_slack_fast_ns"],
-        "hold_slack_fast_ns": values["hold_slack_fast_ns"],
-        "cells": values["cells"],
-        "core_area_um2": values["core_area_um2"],
+        **{key: values[key] for key in BUILD_FIGURES[1:]},
     }
+
+
+def figures(builds):
+    """The bench's figures: violations summed and slack the worst over both builds, then each build's."""
+    each = {rows: build_figures(builds[rows], rows) for rows in BUILDS}
+    results = {
+        "route_violations": sum(each[rows]["route_violations"] for rows in BUILDS),
+        "slack_slow_ns": min(each[rows]["slack_slow_ns"] for rows in BUILDS),
+        "slack_fast_ns": min(each[rows]["slack_fast_ns"] for rows in BUILDS),
+    }
+    for rows in BUILDS:
+        for key in BUILD_FIGURES:
+            results[f"{key}_rows{rows}"] = each[rows][key]
+    return results
 
 
 def main():

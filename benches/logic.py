@@ -11,7 +11,11 @@ MODEL = "benches/logic/dh_array_model.sv"
 RTL = "rtl/dh_sequencer.sv"
 CELLS = "tests/cases/logic_array.mem"
 NOISY = "tests/cases/logic_noisy.mem"
+CELLS128 = "tests/cases/logic_array128.mem"
+NOISY128 = "tests/cases/logic_noisy128.mem"
+BUILDS = (8, 16)            # rows of dh_macro and dh_macro128
 SHOWN_FAILURES = 40
+FIGURES = ("checks", "failures", "reset_samples", "reset_unknowns")
 
 
 class BenchError(Exception):
@@ -66,14 +70,17 @@ def read_figures(text, names):
     return figures
 
 
-def check_log(text, test):
+def check_log(text, test, rows=8):
     """Return the figures of one test log, or raise BenchError if the log shows that it did not run."""
     for marker in ("FATAL", "ERROR", "Unable to open", "time-out"):
         if marker in text:
             line = next(line for line in text.splitlines() if marker in line)
-            raise BenchError(f"{test.name} test did not finish: {line.strip()}")
+            raise BenchError(f"{test.name} test at {rows} rows did not finish: {line.strip()}")
     if "$finish called" not in text:
-        raise BenchError(f"{test.name} test ended without $finish")
+        raise BenchError(f"{test.name} test at {rows} rows ended without $finish")
+    # The array model's size shows that the build took its row count.
+    if not re.search(rf"^array model: {8 * rows} cells from ", text, re.MULTILINE):
+        raise BenchError(f"{test.name} test at {rows} rows did not load an array of {8 * rows} cells")
     figures = read_figures(text, test.figures)
     if figures[test.figures[0]] == 0:
         raise BenchError(f"{test.name} test made no checks")
@@ -81,27 +88,27 @@ def check_log(text, test):
     return figures
 
 
-def compile_test(root, out, test):
-    vvp = out / f"{test.top}.vvp"
-    command = ["iverilog", "-g2012", "-s", test.top, "-o", str(vvp),
+def compile_test(root, out, test, rows):
+    vvp = out / f"{test.top}_rows{rows}.vvp"
+    command = ["iverilog", "-g2012", "-s", test.top, "-P", f"{test.top}.ROWS={rows}", "-o", str(vvp),
                str(root / MODEL), str(root / RTL), str(root / test.source)]
     result = subprocess.run(command, capture_output=True, text=True)
-    (out / f"{test.top}.compile.log").write_text(result.stdout + result.stderr)
+    (out / f"{test.top}_rows{rows}.compile.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise BenchError(f"iverilog failed on the {test.name} test:\n{result.stdout}{result.stderr}")
+        raise BenchError(f"iverilog failed on the {test.name} test at {rows} rows:\n{result.stdout}{result.stderr}")
     return vvp
 
 
-def run_test(root, out, test, cells, noisy):
-    vvp = compile_test(root, out, test)
+def run_test(root, out, test, rows, cells, noisy):
+    vvp = compile_test(root, out, test, rows)
     result = subprocess.run(["vvp", "-n", str(vvp), f"+cells={cells}", f"+noisy={noisy}"], cwd=root,
                             capture_output=True, text=True)
     text = result.stdout + result.stderr
-    (out / f"{test.top}.log").write_text(text)
+    (out / f"{test.top}_rows{rows}.log").write_text(text)
     if result.returncode != 0:
         tail = "\n".join(text.splitlines()[-5:])
-        raise BenchError(f"vvp exited with {result.returncode} on the {test.name} test:\n{tail}")
-    return text, check_log(text, test)
+        raise BenchError(f"vvp exited with {result.returncode} on the {test.name} test at {rows} rows:\n{tail}")
+    return text, check_log(text, test, rows)
 
 
 def show(text):
@@ -120,37 +127,46 @@ def show(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Sequencer testbench and reset test in Icarus.")
+    parser = argparse.ArgumentParser(description="Sequencer testbench and reset test in Icarus at 8 and 16 rows.")
     parser.add_argument("--root", default=".", help="project root")
-    parser.add_argument("--cells", default=CELLS, help=f"array file, three bits N L R a cell (default {CELLS})")
+    parser.add_argument("--cells", default=CELLS,
+                        help=f"array file of 8 rows, three bits N L R a cell (default {CELLS})")
     parser.add_argument("--noisy", default=NOISY,
-                        help=f"noisy array file for the vote modes, five reads a skew state (default {NOISY})")
+                        help=f"noisy array file of 8 rows for the vote modes, five reads a skew state "
+                             f"(default {NOISY})")
+    parser.add_argument("--cells128", default=CELLS128, help=f"array file of 16 rows (default {CELLS128})")
+    parser.add_argument("--noisy128", default=NOISY128, help=f"noisy array file of 16 rows (default {NOISY128})")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/logic"))
     args = parser.parse_args(argv)
 
     root = Path(args.root).resolve()
     out = Path(args.out).resolve()
-    cells = (root / args.cells).resolve()
-    noisy = (root / args.noisy).resolve()
+    files = {8: (args.cells, args.noisy), 16: (args.cells128, args.noisy128)}
+    files = {rows: tuple((root / name).resolve() for name in pair) for rows, pair in files.items()}
+    figures = {}
     try:
         for tool in ("iverilog", "vvp"):
             if shutil.which(tool) is None:
                 raise BenchError(f"{tool} not found")
-        for path in (cells, noisy):
+        for path in (path for pair in files.values() for path in pair):
             if not path.is_file():
                 raise BenchError(f"array file {path} is missing")
         out.mkdir(parents=True, exist_ok=True)
-        figures = {}
-        for test in TESTS:
-            text, found = run_test(root, out, test, cells, noisy)
-            show(text)
-            figures.update(found)
+        for rows in BUILDS:
+            print(f"Build of {rows} rows")
+            for test in TESTS:
+                text, found = run_test(root, out, test, rows, *files[rows])
+                show(text)
+                figures.setdefault(rows, {}).update(found)
     except BenchError as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
 
-    for name in ("checks", "failures", "reset_samples", "reset_unknowns"):
-        print(f"{name} = {figures[name]}")
+    for name in FIGURES:
+        print(f"{name} = {sum(figures[rows][name] for rows in BUILDS)}")
+    for rows in BUILDS:
+        for name in FIGURES:
+            print(f"{name}_rows{rows} = {figures[rows][name]}")
     return 0
 
 

@@ -73,13 +73,13 @@ def kinds(reads):
     }
 
 
-def array_cases(seed=SEED):
-    """Reads of the 64 cells, shape (64, 3, READS), cell = 8 x row + column."""
+def array_cases(seed=SEED, rows=ROWS):
+    """Reads of the cells, shape (8 x rows, 3, READS), cell = 8 x row + column."""
     reads, rng = draw_reads(seed)
     selection = kinds(reads)
     used = set()
     picked = []
-    for _ in range(ROWS):
+    for _ in range(rows):
         row = []
         for kind in KINDS:
             free = [i for i in np.flatnonzero(selection[kind]).tolist() if i not in used]
@@ -91,18 +91,19 @@ def array_cases(seed=SEED):
     return reads[picked]
 
 
-def write_cases(path, seed=SEED):
-    cases = array_cases(seed)
+def write_cases(path, seed=SEED, rows=ROWS):
+    cases = array_cases(seed, rows)
     votes = majority(cases[:, 0, :])
     masks = screen(cases)
+    command = f"python3 -m dhomark.cases {path} --seed {seed}" + (f" --rows {rows}" if rows != ROWS else "")
     lines = [
         "// Generated file, do not edit.",
-        f"// python3 -m dhomark.cases {path} --seed {seed}",
+        f"// {command}",
         f"// One line per cell i = 8 x row + column: {READS} reads with no skew, {READS} with the skew",
         f"// left and {READS} with the skew right, each group in generation order, from the bit model at",
         f"// tt, 1.8 V, 27 C with noise of {NOISE * 1e6:.1f} uA rms drawn anew in each read.",
     ]
-    for r in range(ROWS):
+    for r in range(rows):
         span = slice(COLUMNS * r, COLUMNS * (r + 1))
         lines.append(f"// Row {r}: majority {''.join(map(str, votes[span]))}, "
                      f"screen mask {''.join(map(str, masks[span]))} (column 0 first)")
@@ -116,8 +117,9 @@ def main(arguments=None):
                                      description="Write the noisy array cases of the logic bench.")
     parser.add_argument("output")
     parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--rows", type=int, choices=(8, 16), default=ROWS)
     args = parser.parse_args(arguments)
-    write_cases(args.output, args.seed)
+    write_cases(args.output, args.seed, args.rows)
     return 0
 
 

@@ -236,29 +236,31 @@ COLUMNS = 8
 MIN_MARGINAL = 6
 
 
-def array_cases(parameters, seed):
-    """N, L and R bits of the 64 cells of one noiseless model array, cell = 8 x row + column."""
+def array_cases(parameters, seed, rows=ROWS):
+    """N, L and R bits of the cells of one noiseless model array, cell = 8 x row + column."""
     rng = generator(seed)
-    cells = draw_cells(parameters, ROWS * COLUMNS, rng)
+    cells = draw_cells(parameters, rows * COLUMNS, rng)
     return np.stack([read(parameters, cells, skew) for skew in SKEWS], axis=1)
 
 
 def check_cases(cases):
     marginal = np.flatnonzero(cases[:, 1] != cases[:, 2])
     rows = set((marginal // COLUMNS).tolist())
-    if marginal.size < MIN_MARGINAL or len(rows) < 3 or ROWS - 1 not in rows:
+    last = len(cases) // COLUMNS - 1
+    if marginal.size < MIN_MARGINAL or len(rows) < 3 or last not in rows:
         raise ValueError(f"marginal cells {marginal.tolist()} do not cover {MIN_MARGINAL} cells over "
-                         f"three rows with one in row {ROWS - 1}; choose another seed")
+                         f"three rows with one in row {last}; choose another seed")
     return marginal
 
 
-def write_cases(path, seed):
+def write_cases(path, seed, rows=ROWS):
     parameters = Parameters.from_trips(TT_SIGMA, TT_TRIP, TT_TRIP_LEFT, TT_TRIP_RIGHT, 0.0)
-    cases = array_cases(parameters, seed)
+    cases = array_cases(parameters, seed, rows)
     marginal = check_cases(cases)
+    command = f"python3 -m dhomark.model cases {path} --seed {seed}" + (f" --rows {rows}" if rows != ROWS else "")
     lines = [
         "// Generated file, do not edit.",
-        f"// python3 -m dhomark.model cases {path} --seed {seed}",
+        f"// {command}",
         "// One line per cell i = 8 x row + column: bits N L R of a normal read, a read with the",
         "// skew left and one with the skew right, from the noiseless model at tt, 1.8 V, 27 C.",
         f"// Marginal cells (L != R): {' '.join(str(cell) for cell in marginal)}",
@@ -274,8 +276,9 @@ def main(arguments=None):
     cases = commands.add_parser("cases", help="write the array's bits for the sequencer bench ($readmemb)")
     cases.add_argument("output")
     cases.add_argument("--seed", type=int, default=CASE_SEED)
+    cases.add_argument("--rows", type=int, choices=(8, 16), default=ROWS)
     options = parser.parse_args(arguments)
-    write_cases(options.output, options.seed)
+    write_cases(options.output, options.seed, options.rows)
 
 
 if __name__ == "__main__":

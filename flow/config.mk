@@ -8,6 +8,10 @@ export VERILOG_FILES = $(DHOMARK_ROOT)/rtl/dh_sequencer.sv
 export SDC_FILE      = $(DHOMARK_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# The row count of the build, 8 for dh_macro or 16 for dh_macro128, from run.sh's command line.
+DHOMARK_ROWS ?= 8
+export VERILOG_TOP_PARAMS = ROWS $(DHOMARK_ROWS)
+
 # The kit's adder map turns the small counters into half adders whose SUM is left unread.
 export ADDER_MAP_FILE :=
 

@@ -1,22 +1,24 @@
 // Readout sequencer for the Dhomark identity macro.
 
-module dh_sequencer (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       start,
-    input  logic       test,
-    input  logic       vote,        // sampled with start, as test
-    input  logic [7:0] q,
-    output logic [7:0] trig,
-    output logic       skl_en,
-    output logic       skr_en,
-    output logic [7:0] wl_en,
-    output logic       blpre_n,
-    output logic       sae,
-    output logic       sdo,
-    output logic       sdo_valid,
-    output logic       busy,
-    output logic       done        // held until the next start
+module dh_sequencer #(
+    parameter int ROWS = 8              // 8 for dh_macro, 16 for dh_macro128
+) (
+    input  logic            clk,
+    input  logic            rst_n,
+    input  logic            start,
+    input  logic            test,
+    input  logic            vote,       // sampled with start, as test
+    input  logic [7:0]      q,
+    output logic [ROWS-1:0] trig,
+    output logic            skl_en,
+    output logic            skr_en,
+    output logic [ROWS-1:0] wl_en,
+    output logic            blpre_n,
+    output logic            sae,
+    output logic            sdo,
+    output logic            sdo_valid,
+    output logic            busy,
+    output logic            done        // held until the next start
 );
 
   // STEP ACTIONS
@@ -38,6 +40,11 @@ module dh_sequencer (
   localparam logic [3:0] TEST_LAST   = 4'd13;
   localparam logic [3:0] VOTE_LAST   = 4'd4;    // one generation, trig low one cycle between two
 
+  // ROWS
+  localparam int               ROW_W     = $clog2(ROWS);
+  localparam logic [ROW_W-1:0] LAST_ROW  = ROW_W'(ROWS - 1);
+  localparam logic [ROWS-1:0]  FIRST_ROW = ROWS'(1);
+
   // VOTE
   // Reads of a row in the vote modes: generations in the vote read, skew pairs in the screen.
   // Each counter holds at most N - 1, since the last read is added as it arrives.
@@ -56,7 +63,7 @@ module dh_sequencer (
   logic [7:0]         read_bits;     // this read: q, or q XOR the left read in test mode
   logic [7:0]         row_bits;      // the row's result, as loaded into the shifter
   logic               count_read;
-  logic [2:0] row;
+  logic [ROW_W-1:0] row;
   logic [3:0] step;
   logic [3:0] last_step;
   action_t    action;
@@ -108,14 +115,14 @@ module dh_sequencer (
       running   <= 1'b0;
       test_mode <= 1'b0;
       vote_mode <= 1'b0;
-      row       <= 3'd0;
+      row       <= '0;
       step      <= 4'd0;
       rep       <= '0;
     end else if (start && !busy) begin
       running   <= 1'b1;
       test_mode <= test;
       vote_mode <= vote;
-      row       <= 3'd0;
+      row       <= '0;
       step      <= 4'd0;
       rep       <= '0;
     end else if (running) begin
@@ -123,8 +130,8 @@ module dh_sequencer (
         step <= 4'd0;
         if (last_rep) begin
           rep <= '0;
-          row <= row + 3'd1;
-          if (row == 3'd7)
+          row <= row + 1'b1;
+          if (row == LAST_ROW)
             running <= 1'b0;
         end else begin
           rep <= rep + 1'b1;
@@ -138,10 +145,10 @@ module dh_sequencer (
   // MACRO CONTROLS
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      trig      <= 8'd0;
+      trig      <= '0;
       skl_en    <= 1'b0;
       skr_en    <= 1'b0;
-      wl_en     <= 8'd0;
+      wl_en     <= '0;
       blpre_n   <= 1'b1;
       sae       <= 1'b0;
       read_left <= 8'd0;
@@ -151,17 +158,17 @@ module dh_sequencer (
         SKEW_LEFT_OFF:  skl_en <= 1'b0;
         SKEW_RIGHT_ON:  skr_en <= 1'b1;
         SKEW_RIGHT_OFF: skr_en <= 1'b0;
-        TRIGGER:        trig <= 8'd1 << row;
+        TRIGGER:        trig <= FIRST_ROW << row;
         PRECHARGE:      blpre_n <= 1'b0;
         WORD_LINE: begin
           blpre_n <= 1'b1;
-          wl_en   <= 8'd1 << row;
+          wl_en   <= FIRST_ROW << row;
         end
         SENSE:          sae <= 1'b1;
         CAPTURE_LEFT, CAPTURE: begin
           sae   <= 1'b0;
-          wl_en <= 8'd0;
-          trig  <= 8'd0;
+          wl_en <= '0;
+          trig  <= '0;
           if (action == CAPTURE_LEFT)
             read_left <= q;
         end

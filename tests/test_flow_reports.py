@@ -7,7 +7,8 @@ SPEC = importlib.util.spec_from_file_location("flow_bench", Path(__file__).resol
 flow = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(flow)
 
-GOOD = """section routing
+ROWS8 = """build rows8
+section routing
 route_violations 3
 section timing
 constraint_warnings 0
@@ -19,42 +20,99 @@ hold_slack_fast_ns 0.1020
 section design
 cells 295
 core_area_um2 6422.4096
+trig_ports 8
+wl_en_ports 8
 """
+
+ROWS16 = """build rows16
+section routing
+route_violations 1
+section timing
+constraint_warnings 0
+period_ns 1000.000000
+setup_slack_slow_ns 793.1000
+hold_slack_slow_ns 0.6500
+setup_slack_fast_ns 797.9000
+hold_slack_fast_ns 0.0800
+section design
+cells 402
+core_area_um2 8811.2500
+trig_ports 16
+wl_en_ports 16
+"""
+
+GOOD = ROWS8 + ROWS16
 
 
 def test_good_report():
-    values = flow.read_report(GOOD)
-    assert values["route_violations"] == 3
-    assert values["cells"] == 295
-    assert values["core_area_um2"] == pytest.approx(6422.4096)
+    builds = flow.read_report(GOOD)
+    assert sorted(builds) == [8, 16]
+    assert builds[8]["route_violations"] == 3
+    assert builds[8]["cells"] == 295
+    assert builds[8]["core_area_um2"] == pytest.approx(6422.4096)
+    assert builds[16]["cells"] == 402
+    assert builds[16]["trig_ports"] == 16
 
-    results = flow.figures(values)
-    assert results["slack_slow_ns"] == pytest.approx(0.7772)
+    results = flow.figures(builds)
+    assert results["route_violations"] == 4
+    assert results["slack_slow_ns"] == pytest.approx(0.65)
     assert results["slack_fast_ns"] == pytest.approx(-0.05)
-    assert results["route_violations"] == 3
+    assert results["route_violations_rows8"] == 3
+    assert results["route_violations_rows16"] == 1
+    assert results["cells_rows16"] == 402
+    assert results["core_area_um2_rows8"] == pytest.approx(6422.4096)
+    assert results["hold_slack_fast_ns_rows16"] == pytest.approx(0.08)
 
 
-def test_worst_slack_in_both_orders():
+def test_builds_in_either_order():
+    assert flow.figures(flow.read_report(ROWS16 + ROWS8)) == flow.figures(flow.read_report(GOOD))
+
+
+def test_worst_slack_over_both_builds_and_checks():
     setup_worse = flow.read_report(GOOD.replace("setup_slack_slow_ns 794.3021", "setup_slack_slow_ns 0.3000"))
     assert flow.figures(setup_worse)["slack_slow_ns"] == pytest.approx(0.3)
 
-    hold_worse = flow.read_report(GOOD.replace("hold_slack_slow_ns 0.7772", "hold_slack_slow_ns -0.2500"))
-    assert flow.figures(hold_worse)["slack_slow_ns"] == pytest.approx(-0.25)
+    hold_worse = flow.read_report(GOOD.replace("hold_slack_slow_ns 0.6500", "hold_slack_slow_ns -0.2500"))
+    results = flow.figures(hold_worse)
+    assert results["slack_slow_ns"] == pytest.approx(-0.25)
+    assert results["hold_slack_slow_ns_rows8"] == pytest.approx(0.7772)
 
-    fast_hold_worse = flow.read_report(GOOD.replace("setup_slack_fast_ns -0.0500", "setup_slack_fast_ns 2.0000"))
-    assert flow.figures(fast_hold_worse)["slack_fast_ns"] == pytest.approx(0.102)
+    fast_setup_better = flow.read_report(GOOD.replace("setup_slack_fast_ns -0.0500", "setup_slack_fast_ns 2.0000"))
+    assert flow.figures(fast_setup_better)["slack_fast_ns"] == pytest.approx(0.08)
 
 
 def test_corners_are_not_swapped():
     results = flow.figures(flow.read_report(GOOD))
     assert results["slack_slow_ns"] != results["slack_fast_ns"]
-    assert results["hold_slack_slow_ns"] == pytest.approx(0.7772)
-    assert results["setup_slack_fast_ns"] == pytest.approx(-0.05)
+    assert results["hold_slack_slow_ns_rows8"] == pytest.approx(0.7772)
+    assert results["setup_slack_fast_ns_rows8"] == pytest.approx(-0.05)
+
+
+@pytest.mark.parametrize("kept", [ROWS8, ROWS16])
+def test_missing_build_fails(kept):
+    with pytest.raises(flow.ReportError, match="lacks the build"):
+        flow.read_report(kept)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("build rows16", "build rows8"),
+    ("build rows16", "build rows32"),
+    ("build rows16", "build 16"),
+    ("build rows16", "build rows"),
+])
+def test_repeated_or_unknown_build_fails(old, new):
+    with pytest.raises(flow.ReportError, match="build"):
+        flow.read_report(GOOD.replace(old, new))
+
+
+def test_figures_before_any_build_fail():
+    with pytest.raises(flow.ReportError, match="before any build"):
+        flow.read_report(GOOD.replace("build rows8\n", ""))
 
 
 def test_missing_section_fails():
-    text = GOOD.replace("section routing\nroute_violations 3\n", "")
-    with pytest.raises(flow.ReportError, match="route_violations"):
+    text = GOOD.replace("build rows16\nsection routing\nroute_violations 1\n", "build rows16\n")
+    with pytest.raises(flow.ReportError, match="16 rows lacks route_violations"):
         flow.read_report(text)
 
 
@@ -76,12 +134,19 @@ def test_empty_report_fails():
     ("cells 295", "cells"),
     ("cells 295", "cells 295 cells"),
     ("core_area_um2 6422.4096", "core_area_um2 6422.4096\nstray_figure 1"),
-    ("section design", "section timing"),
+    ("trig_ports 16", "trig_ports 16.0"),
     ("hold_slack_fast_ns 0.1020", "hold_slack_fast_ns 0.1020\nhold_slack_fast_ns 0.2000"),
 ])
 def test_garbled_report_fails(old, new):
     with pytest.raises(flow.ReportError):
         flow.read_report(GOOD.replace(old, new))
+
+
+def test_repeated_section_within_a_build_fails():
+    # A section may appear once in each build, and not twice in one
+    text = GOOD.replace("section design\ncells 295", "section timing\ncells 295")
+    with pytest.raises(flow.ReportError):
+        flow.read_report(text)
 
 
 def test_key_outside_its_section_fails():
@@ -92,18 +157,33 @@ def test_key_outside_its_section_fails():
 
 def test_unconstrained_slack_fails():
     # OpenSTA's slack with no constrained path
-    values = flow.read_report(GOOD.replace("setup_slack_slow_ns 794.3021", "setup_slack_slow_ns 1000000043329398871556523614962693701632.0000"))
+    builds = flow.read_report(GOOD.replace("setup_slack_slow_ns 793.1000",
+                                           "setup_slack_slow_ns 1000000043329398871556523614962693701632.0000"))
     with pytest.raises(flow.ReportError, match="period"):
-        flow.figures(values)
+        flow.figures(builds)
 
 
 def test_constraint_warnings_fail():
-    values = flow.read_report(GOOD.replace("constraint_warnings 0", "constraint_warnings 1"))
-    with pytest.raises(flow.ReportError, match="check_setup"):
-        flow.figures(values)
+    builds = flow.read_report(GOOD.replace("constraint_warnings 0\nperiod_ns 1000.000000\nsetup_slack_slow_ns 793",
+                                           "constraint_warnings 1\nperiod_ns 1000.000000\nsetup_slack_slow_ns 793"))
+    with pytest.raises(flow.ReportError, match="check_setup gave 1 warnings at 16 rows"):
+        flow.figures(builds)
 
 
 def test_empty_design_fails():
-    values = flow.read_report(GOOD.replace("cells 295", "cells 0"))
+    builds = flow.read_report(GOOD.replace("cells 402", "cells 0"))
     with pytest.raises(flow.ReportError, match="empty"):
-        flow.figures(values)
+        flow.figures(builds)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("trig_ports 16", "trig_ports 8"),
+    ("wl_en_ports 16", "wl_en_ports 8"),
+    ("trig_ports 8", "trig_ports 16"),
+    ("wl_en_ports 8", "wl_en_ports 0"),
+])
+def test_build_without_its_row_count_fails(old, new):
+    # Synthesis that ignored ROWS leaves the 16-row build with eight row lines
+    builds = flow.read_report(GOOD.replace(old, new))
+    with pytest.raises(flow.ReportError, match="ports"):
+        flow.figures(builds)

@@ -22,7 +22,8 @@ failures = 2
 dh_sequencer_tb.sv:364: $finish called at 1200750000 (1ps)
 """
 
-GOOD_RESET = """unknown output bits before reset: 24 of 24
+GOOD_RESET = """array model: 64 cells from array.mem, 3 marginal, 0 noisy
+unknown output bits before reset: 24 of 24
 FAIL at 1.001 us, reset asserted, clock unknown: 20 unknown output bits, trig xxxxxxxx
 FAIL at 2.001 us, reset held, clock unknown: 3 unknown output bits, trig 00000000
 reset_samples = 214
@@ -30,17 +31,34 @@ reset_unknowns = 23
 dh_sequencer_reset_tb.sv:151: $finish called at 257001000 (1ps)
 """
 
-# Known array: cells 5, 19, 42 and 61 (rows 0, 2, 5 and 7) marginal, the rest of the bits a pattern
-MARGINAL = {5, 19, 42, 61}
+# Known arrays: cells 5, 19, 42 and 61 (rows 0, 2, 5 and 7) marginal, and at 16 rows cells 70, 101 and
+# 127 (rows 8, 12 and 15) too; the rest of the bits a pattern
+MARGINAL = {8: {5, 19, 42, 61}, 16: {5, 19, 42, 61, 70, 101, 127}}
 
 
-def write_cells(path):
+def write_cells(path, rows=8):
     lines = ["// test array, N L R"]
-    for i in range(64):
+    for i in range(8 * rows):
         normal = str(int((i * 7 + i // 8) % 3 == 0))
-        lines.append(normal + "01" if i in MARGINAL else 3 * normal)
+        lines.append(normal + "01" if i in MARGINAL[rows] else 3 * normal)
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def cell_arguments(folder):
+    """Arguments that give the bench the known arrays of both builds."""
+    return ["--cells", str(write_cells(folder / "array.mem")),
+            "--cells128", str(write_cells(folder / "array128.mem", 16))]
+
+
+def builds(out):
+    """The bench's output split into the lines of each build, and its figures."""
+    parts = re.split(r"^Build of (\d+) rows$", out, flags=re.MULTILINE)
+    return {int(rows): text for rows, text in zip(parts[1::2], parts[2::2])}
+
+
+def figure(out, name):
+    return int(re.search(rf"^{name} = (\d+)$", out, re.MULTILINE).group(1))
 
 
 # LOG PARSING
@@ -48,6 +66,13 @@ def write_cells(path):
 def test_good_logs_parse():
     assert logic.check_log(GOOD_BENCH, BENCH) == {"checks": 12040, "failures": 2}
     assert logic.check_log(GOOD_RESET, RESET) == {"reset_samples": 214, "reset_unknowns": 23}
+
+
+def test_log_of_the_wrong_row_count_fails():
+    with pytest.raises(logic.BenchError, match="128 cells"):
+        logic.check_log(GOOD_BENCH, BENCH, rows=16)
+    text = GOOD_BENCH.replace("64 cells from", "128 cells from")
+    assert logic.check_log(text, BENCH, rows=16)["checks"] == 12040
 
 
 @pytest.mark.parametrize("line", ["failures = 2\n", "checks = 12040\n"])
@@ -100,54 +125,32 @@ needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iver
 
 
 @needs_icarus
-def test_clean_sequencer_passes(tmp_path, capsys):
-    cells = write_cells(tmp_path / "array.mem")
-    assert logic.main(["--root", str(ROOT), "--cells", str(cells), "--out", str(tmp_path)]) == 0
+def test_clean_sequencer_passes_at_both_row_counts(tmp_path, capsys):
+    assert logic.main(["--root", str(ROOT), *cell_arguments(tmp_path), "--out", str(tmp_path)]) == 0
     out = capsys.readouterr().out
-    assert "failures = 0\n" in out
-    assert "reset_unknowns = 0\n" in out
-    assert f"{len(MARGINAL)} marginal" in out
-    assert "mask read: 64 of 64 bits as expected" in out
+    for name in logic.FIGURES:
+        assert figure(out, name) == figure(out, f"{name}_rows8") + figure(out, f"{name}_rows16")
+    assert figure(out, "failures") == 0
+    assert figure(out, "reset_unknowns") == 0
+    parts = builds(out)
+    assert sorted(parts) == [8, 16]
+    for rows, text in parts.items():
+        cells = 8 * rows
+        assert f"{cells} cells from {tmp_path / 'array'}" in text
+        assert f"{len(MARGINAL[rows])} marginal" in text
+        assert f"mask read: {cells} of {cells} bits as expected" in text
+        assert f"unknown output bits before reset: {2 * rows + 8} of {2 * rows + 8}" in text
 
 
 @needs_icarus
-def test_same_skew_fault_is_counted(tmp_path, capsys):
-    copy = tmp_path / "copy"
-    for part in ("rtl", "benches/logic"):
-        shutil.copytree(ROOT / part, copy / part)
-    shutil.copy(ROOT / "benches" / "logic.py", copy / "benches")
-    (copy / "tests" / "cases").mkdir(parents=True)
-    shutil.copy(ROOT / logic.NOISY, copy / logic.NOISY)
-    patch = ROOT / "tests" / "faults" / "same_skew.patch"
-    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
-    cells = write_cells(tmp_path / "array.mem")
-    assert logic.main(["--root", str(copy), "--cells", str(cells), "--out", str(tmp_path / "run")]) == 0
-    out = capsys.readouterr().out
-    failures = int(out.split("failures = ")[1].split()[0])
-    assert f"mask read: {64 - len(MARGINAL)} of 64 bits as expected" in out
-    assert "ID read: 64 of 64 bits as expected" in out
-    assert failures > len(MARGINAL)
-
-
-@needs_icarus
-def test_missing_array_file_fails(tmp_path):
-    assert logic.main(["--root", str(ROOT), "--cells", str(tmp_path / "none.mem"),
-                       "--out", str(tmp_path)]) == 1
-
-
-@needs_icarus
-@pytest.mark.parametrize("damage", ["short", "long", "garbled"])
-def test_damaged_array_file_fails(tmp_path, damage):
-    lines = write_cells(tmp_path / "array.mem").read_text().splitlines()
-    if damage == "short":
-        lines = lines[:-1]
-    elif damage == "long":
-        lines.append("000")
-    else:
-        lines[10] = "1x0"
-    (tmp_path / "array.mem").write_text("\n".join(lines) + "\n")
-    assert logic.main(["--root", str(ROOT), "--cells", str(tmp_path / "array.mem"),
-                       "--out", str(tmp_path)]) == 1
+def test_read_lengths_follow_the_row_count(tmp_path, capsys):
+    assert logic.main(["--root", str(ROOT), *cell_arguments(tmp_path), "--out", str(tmp_path)]) == 0
+    parts = builds(capsys.readouterr().out)
+    lengths = {8: {"ID read": 69, "mask read": 119, "vote read": 208, "repeated screen": 567},
+               16: {"ID read": 133, "mask read": 231, "vote read": 408, "repeated screen": 1127}}
+    for rows, modes in lengths.items():
+        for label, edge in modes.items():
+            assert re.search(rf"^{label}: busy fell at edge {edge}$", parts[rows], re.MULTILINE)
 
 
 def patched_copy(tmp_path, name):
@@ -156,48 +159,87 @@ def patched_copy(tmp_path, name):
         shutil.copytree(ROOT / part, copy / part)
     shutil.copy(ROOT / "benches" / "logic.py", copy / "benches")
     (copy / "tests" / "cases").mkdir(parents=True)
-    shutil.copy(ROOT / logic.NOISY, copy / logic.NOISY)
-    shutil.copy(ROOT / logic.CELLS, copy / logic.CELLS)
+    for case in (logic.CELLS, logic.NOISY, logic.CELLS128, logic.NOISY128):
+        shutil.copy(ROOT / case, copy / case)
     patch = ROOT / "tests" / "faults" / f"{name}.patch"
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
     return copy
 
 
 @needs_icarus
-def test_vote_last_fault_is_counted(tmp_path, capsys):
+def test_same_skew_fault_is_counted_at_both_row_counts(tmp_path, capsys):
+    copy = patched_copy(tmp_path, "same_skew")
+    assert logic.main(["--root", str(copy), *cell_arguments(tmp_path), "--out", str(tmp_path / "run")]) == 0
+    out = capsys.readouterr().out
+    for rows, text in builds(out).items():
+        cells = 8 * rows
+        assert f"mask read: {cells - len(MARGINAL[rows])} of {cells} bits as expected" in text
+        assert f"ID read: {cells} of {cells} bits as expected" in text
+        assert figure(out, f"failures_rows{rows}") > len(MARGINAL[rows])
+
+
+@needs_icarus
+def test_vote_last_fault_is_counted_at_both_row_counts(tmp_path, capsys):
     copy = patched_copy(tmp_path, "vote_last")
     assert logic.main(["--root", str(copy), "--out", str(tmp_path / "run")]) == 0
     out = capsys.readouterr().out
-    failures = int(out.split("failures = ")[1].split()[0])
-    assert failures > 0
-    assert not re.search(r"^vote read: 64 of 64 bits as expected", out, re.MULTILINE)
-    # The fault touches the vote read only
-    for label in ("repeated screen", "ID read", "mask read"):
-        assert re.search(rf"^{label}: 64 of 64 bits as expected", out, re.MULTILINE)
+    for rows, text in builds(out).items():
+        cells = 8 * rows
+        assert figure(out, f"failures_rows{rows}") > 0
+        assert not re.search(rf"^vote read: {cells} of {cells} bits as expected", text, re.MULTILINE)
+        # The fault touches the vote read only
+        for label in ("repeated screen", "ID read", "mask read"):
+            assert re.search(rf"^{label}: {cells} of {cells} bits as expected", text, re.MULTILINE)
 
 
 @needs_icarus
 def test_vote_modes_run_on_noisy_cells(tmp_path, capsys):
     assert logic.main(["--root", str(ROOT), "--out", str(tmp_path)]) == 0
     out = capsys.readouterr().out
-    assert "failures = 0\n" in out
-    noisy = int(re.search(r"logic_noisy.mem, \d+ marginal, (\d+) noisy", out).group(1))
-    assert noisy >= 8
-    for label in ("vote read", "repeated screen", "vote read after an ID read",
-                  "repeated screen after a mask read"):
-        assert f"{label}: 64 of 64 bits as expected" in out
+    assert figure(out, "failures") == 0
+    for rows, text in builds(out).items():
+        cells = 8 * rows
+        noisy = int(re.search(r"logic_noisy(128)?.mem, \d+ marginal, (\d+) noisy", text).group(2))
+        assert noisy >= rows
+        for label in ("vote read", "repeated screen", "vote read after an ID read",
+                      "repeated screen after a mask read"):
+            assert f"{label}: {cells} of {cells} bits as expected" in text
 
 
 @needs_icarus
-def test_missing_noisy_file_fails(tmp_path):
-    assert logic.main(["--root", str(ROOT), "--noisy", str(tmp_path / "none.mem"),
-                       "--out", str(tmp_path)]) == 1
+@pytest.mark.parametrize("option", ["--cells", "--noisy", "--cells128", "--noisy128"])
+def test_missing_array_file_fails(tmp_path, option):
+    assert logic.main(["--root", str(ROOT), option, str(tmp_path / "none.mem"), "--out", str(tmp_path)]) == 1
+
+
+@needs_icarus
+@pytest.mark.parametrize("damage", ["short", "long", "garbled"])
+@pytest.mark.parametrize("rows", [8, 16])
+def test_damaged_array_file_fails(tmp_path, damage, rows):
+    lines = write_cells(tmp_path / "array.mem", rows).read_text().splitlines()
+    if damage == "short":
+        lines = lines[:-1]
+    elif damage == "long":
+        lines.append("000")
+    else:
+        lines[10] = "1x0"
+    (tmp_path / "array.mem").write_text("\n".join(lines) + "\n")
+    option = "--cells" if rows == 8 else "--cells128"
+    assert logic.main(["--root", str(ROOT), option, str(tmp_path / "array.mem"), "--out", str(tmp_path)]) == 1
+
+
+@needs_icarus
+def test_array_file_of_the_other_row_count_fails(tmp_path):
+    assert logic.main(["--root", str(ROOT), "--cells128", str(ROOT / logic.CELLS), "--out", str(tmp_path)]) == 1
+    assert logic.main(["--root", str(ROOT), "--noisy", str(ROOT / logic.NOISY128), "--out", str(tmp_path)]) == 1
 
 
 @needs_icarus
 @pytest.mark.parametrize("damage", ["group", "blank", "digit"])
-def test_damaged_noisy_file_fails(tmp_path, damage):
-    lines = (ROOT / logic.NOISY).read_text().splitlines()
+@pytest.mark.parametrize("rows", [8, 16])
+def test_damaged_noisy_file_fails(tmp_path, damage, rows):
+    committed = logic.NOISY if rows == 8 else logic.NOISY128
+    lines = (ROOT / committed).read_text().splitlines()
     data = [i for i, line in enumerate(lines) if not line.startswith("//")]
     line = lines[data[5]]
     if damage == "group":
@@ -207,5 +249,17 @@ def test_damaged_noisy_file_fails(tmp_path, damage):
     else:
         lines[data[5]] = "2" + line[1:]
     (tmp_path / "noisy.mem").write_text("\n".join(lines) + "\n")
-    assert logic.main(["--root", str(ROOT), "--noisy", str(tmp_path / "noisy.mem"),
-                       "--out", str(tmp_path)]) == 1
+    option = "--noisy" if rows == 8 else "--noisy128"
+    assert logic.main(["--root", str(ROOT), option, str(tmp_path / "noisy.mem"), "--out", str(tmp_path)]) == 1
+
+
+@needs_icarus
+def test_compile_error_at_one_row_count_fails(tmp_path, capsys):
+    copy = patched_copy(tmp_path, "vote_last")
+    rtl = copy / "rtl" / "dh_sequencer.sv"
+    # A row counter of no bits, in the 16-row build only
+    text = rtl.read_text().replace("ROW_W     = $clog2(ROWS);", "ROW_W     = ROWS == 16 ? 0 : $clog2(ROWS);")
+    assert text != rtl.read_text()
+    rtl.write_text(text)
+    assert logic.main(["--root", str(copy), "--out", str(tmp_path / "run")]) == 1
+    assert "iverilog failed on the bench test at 16 rows" in capsys.readouterr().err

@@ -3,23 +3,25 @@
 `timescale 1ns / 1ps
 
 module dh_array_model #(
-    parameter string CELLS = "tests/cases/logic_array.mem"  // +cells=PATH overrides
+    parameter int    ROWS  = 8,
+    parameter string CELLS = ""     // +cells=PATH overrides; empty for the committed file of ROWS
 ) (
-    input  logic [7:0] trig,
-    input  logic       skl_en,
-    input  logic       skr_en,
-    input  logic [7:0] wl_en,
-    input  logic       blpre_n,
-    input  logic       sae,
-    output logic [7:0] q
+    input  logic [ROWS-1:0] trig,
+    input  logic            skl_en,
+    input  logic            skr_en,
+    input  logic [ROWS-1:0] wl_en,
+    input  logic            blpre_n,
+    input  logic            sae,
+    output logic [7:0]      q
 );
 
   // Each cell holds READS bits for each skew state (0 none, 1 left, 2 right), bit g for the
   // generation g of its row in that state since the last rewind, counted modulo READS.
   localparam int READS = 5;
-  logic [READS-1:0] reads [0:63][0:2];
-  int         generation [0:7][0:2];  // generations of each row in each skew state
-  logic [7:0] latched [0:7];       // settled state of each row's cells
+  localparam int CELL_COUNT = 8 * ROWS;
+  logic [READS-1:0] reads [0:CELL_COUNT-1][0:2];
+  int         generation [0:ROWS-1][0:2];  // generations of each row in each skew state
+  logic [7:0] latched [0:ROWS-1];          // settled state of each row's cells
   realtime    skew_changed;        // time of the last skew enable change
   string      path;
 
@@ -72,7 +74,7 @@ module dh_array_model #(
 
   // The bench rewinds the generation counts at each accepted start.
   function automatic void rewind();
-    for (int r = 0; r < 8; r++)
+    for (int r = 0; r < ROWS; r++)
       for (int s = 0; s < 3; s++)
         generation[r][s] = 0;
   endfunction
@@ -94,17 +96,17 @@ module dh_array_model #(
         continue;
       if (!well_formed(line))
         $fatal(1, "array model: %s has a malformed line: %s", file_path, line);
-      if (lines < 64)
+      if (lines < CELL_COUNT)
         set_line(lines, line);
       lines++;
     end
     $fclose(file);
-    if (lines != 64)
-      $fatal(1, "array model: %s holds %0d data lines, 64 due", file_path, lines);
+    if (lines != CELL_COUNT)
+      $fatal(1, "array model: %s holds %0d data lines, %0d due", file_path, lines, CELL_COUNT);
 
     marginal = 0;
     noisy    = 0;
-    for (int i = 0; i < 64; i++) begin
+    for (int i = 0; i < CELL_COUNT; i++) begin
       if (left_bit(i) != right_bit(i))
         marginal++;
       for (int s = 0; s < 3; s++)
@@ -114,12 +116,17 @@ module dh_array_model #(
         end
     end
     rewind();
-    $display("array model: 64 cells from %s, %0d marginal, %0d noisy", file_path, marginal, noisy);
+    $display("array model: %0d cells from %s, %0d marginal, %0d noisy", CELL_COUNT, file_path, marginal,
+             noisy);
   endfunction
 
   initial begin
-    if (!$value$plusargs("cells=%s", path))
+    if ($value$plusargs("cells=%s", path))
+      ;
+    else if (CELLS != "")
       path = CELLS;
+    else
+      path = ROWS == 8 ? "tests/cases/logic_array.mem" : "tests/cases/logic_array128.mem";
     load(path);
   end
 
@@ -148,7 +155,7 @@ module dh_array_model #(
   always @(skl_en or skr_en)
     skew_changed = $realtime;
 
-  for (genvar r = 0; r < 8; r++) begin : rows
+  for (genvar r = 0; r < ROWS; r++) begin : rows
     always @(trig[r]) begin
       realtime rose;
       rose = $realtime;
@@ -180,7 +187,7 @@ module dh_array_model #(
   always @(posedge sae) begin
     #0.01;
     if (blpre_n === 1'b1 && $onehot(wl_en) && (trig & wl_en) == wl_en) begin
-      for (int r = 0; r < 8; r++)
+      for (int r = 0; r < ROWS; r++)
         if (wl_en[r])
           q = latched[r];
     end else begin

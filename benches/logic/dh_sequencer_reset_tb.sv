@@ -2,22 +2,26 @@
 
 `timescale 1ns / 1ps
 
-module dh_sequencer_reset_tb;
+module dh_sequencer_reset_tb #(
+    parameter int ROWS = 8
+);
 
-  localparam realtime PERIOD     = 1000.0;  // 1 MHz
-  localparam int      READ_LIMIT = 600;     // cycles a read may take
-  localparam int      TEST_LIMIT = 1500;    // cycles of the whole test
+  localparam realtime PERIOD      = 1000.0;           // 1 MHz
+  localparam int      READ_LIMIT  = 600 * ROWS / 8;   // cycles a read may take
+  localparam int      TEST_LIMIT  = 1500 * ROWS / 8;  // cycles of the whole test
+  localparam int      OUTPUT_BITS = 2 * ROWS + 8;
 
   // No signal here has an initial value. Each is unknown until the sequence below drives it.
-  logic       clk, rst_n, start, test, vote, clock_on;
-  logic [7:0] q, trig, wl_en;
-  logic       skl_en, skr_en, blpre_n, sae, sdo, sdo_valid, busy, done;
+  logic            clk, rst_n, start, test, vote, clock_on;
+  logic [7:0]      q;
+  logic [ROWS-1:0] trig, wl_en;
+  logic            skl_en, skr_en, blpre_n, sae, sdo, sdo_valid, busy, done;
 
   int samples;
   int unknowns;
 
-  dh_sequencer sequencer (.*);
-  dh_array_model array (.*);
+  dh_sequencer #(.ROWS(ROWS)) sequencer (.*);
+  dh_array_model #(.ROWS(ROWS)) array (.*);
 
   // CLOCK AND TIME LIMIT
   initial begin
@@ -38,11 +42,11 @@ module dh_sequencer_reset_tb;
 
   // SAMPLING
   function automatic int unknown_bits();
-    logic [23:0] outputs;
+    logic [OUTPUT_BITS-1:0] outputs;
     int          count;
     outputs = {trig, wl_en, skl_en, skr_en, blpre_n, sae, sdo, sdo_valid, busy, done};
     count   = 0;
-    for (int i = 0; i < 24; i++)
+    for (int i = 0; i < OUTPUT_BITS; i++)
       if ($isunknown(outputs[i]))
         count++;
     return count;
@@ -88,8 +92,8 @@ module dh_sequencer_reset_tb;
     // initial value.
     #(PERIOD);
     power_up = unknown_bits();
-    $display("unknown output bits before reset: %0d of 24", power_up);
-    if (power_up != 24)
+    $display("unknown output bits before reset: %0d of %0d", power_up, OUTPUT_BITS);
+    if (power_up != OUTPUT_BITS)
       $fatal(1, "outputs are known before reset, so a register has an initial value");
 
     // RESET WITHOUT A CLOCK EDGE

@@ -2,16 +2,22 @@
 
 `timescale 1ns / 1ps
 
-module dh_sequencer_tb;
+module dh_sequencer_tb #(
+    parameter int ROWS = 8
+);
 
-  localparam realtime PERIOD      = 1000.0;  // 1 MHz
-  localparam int      ID_CYCLES     = 69;    // accepting edge to the edge where busy falls
-  localparam int      MASK_CYCLES   = 119;
-  localparam int      VOTE_CYCLES   = 208;
-  localparam int      SCREEN_CYCLES = 567;
-  localparam int      SPARE         = 50;    // cycles past its length before a read counts as hung
-  localparam int      TEST_LIMIT    = 9000;  // cycles of the whole test
-  localparam int      N             = 5;     // reads of a row in the vote modes
+  localparam realtime PERIOD        = 1000.0;          // 1 MHz
+  localparam int      CELLS         = 8 * ROWS;
+  localparam int      ID_CYCLES     = 8 * ROWS + 5;    // accepting edge to the edge where busy falls
+  localparam int      MASK_CYCLES   = 14 * ROWS + 7;
+  localparam int      VOTE_CYCLES   = 25 * ROWS + 8;
+  localparam int      SCREEN_CYCLES = 70 * ROWS + 7;
+  localparam int      SPARE         = 50;              // cycles past its length before a read counts as hung
+  localparam int      TEST_LIMIT    = 9000 * ROWS / 8; // cycles of the whole test
+  localparam int      N             = 5;               // reads of a row in the vote modes
+
+  // Resets in the middle of a read fall in this row, which sets the row counter's top bit at 16 rows.
+  localparam int      RESET_ROW     = ROWS - 5;
 
   // Modes: bit 0 is test, bit 1 is vote
   localparam int ID = 0, MASK = 1, VOTE = 2, SCREEN = 3;
@@ -30,16 +36,17 @@ module dh_sequencer_tb;
     return mode == ID ? 1 : mode == MASK ? 2 : mode == VOTE ? N : 2 * N;
   endfunction
 
-  logic       clk, rst_n, start, test, vote;
-  logic [7:0] q, trig, wl_en;
-  logic       skl_en, skr_en, blpre_n, sae, sdo, sdo_valid, busy, done;
+  logic            clk, rst_n, start, test, vote;
+  logic [7:0]      q;
+  logic [ROWS-1:0] trig, wl_en;
+  logic            skl_en, skr_en, blpre_n, sae, sdo, sdo_valid, busy, done;
 
   int failures;
   int checks;
   string noisy_path;
 
-  dh_sequencer sequencer (.*);
-  dh_array_model array (.*);
+  dh_sequencer #(.ROWS(ROWS)) sequencer (.*);
+  dh_array_model #(.ROWS(ROWS)) array (.*);
 
   function automatic string skew_name(logic left, logic right);
     case ({left, right})
@@ -80,12 +87,12 @@ module dh_sequencer_tb;
   logic  reset_seen;
   int    bits_expected;
   int    bits_matched;
-  int    generations [0:7];        // trig rises of each row in the read
+  int    generations [0:ROWS-1];   // trig rises of each row in the read
   // The bench's own count of the reads of each cell in the vote modes: ones of the vote read,
   // pairs whose left and right reads differ in the screen, and reads seen
-  int    ones [0:63];
-  int    reads_seen [0:63];
-  logic  left_read [0:63];
+  int    ones [0:CELLS-1];
+  int    reads_seen [0:CELLS-1];
+  logic  left_read [0:CELLS-1];
 
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -105,9 +112,9 @@ module dh_sequencer_tb;
       ref_label     = read_label;
       bits_expected = 0;
       bits_matched  = 0;
-      for (int r = 0; r < 8; r++)
+      for (int r = 0; r < ROWS; r++)
         generations[r] = 0;
-      for (int i = 0; i < 64; i++) begin
+      for (int i = 0; i < CELLS; i++) begin
         ones[i]       = 0;
         reads_seen[i] = 0;
       end
@@ -121,7 +128,7 @@ module dh_sequencer_tb;
   always @(posedge sae) begin
     #0.1;
     if (ref_active && ref_mode >= VOTE && $onehot(wl_en))
-      for (int r = 0; r < 8; r++)
+      for (int r = 0; r < ROWS; r++)
         if (wl_en[r])
           for (int c = 0; c < 8; c++) begin
             int i;
@@ -159,15 +166,15 @@ module dh_sequencer_tb;
   endfunction
 
   typedef struct packed {
-    logic [7:0] trig;
-    logic [7:0] wl_en;
-    logic       skl_en;
-    logic       skr_en;
-    logic       blpre_n;
-    logic       sae;
-    logic       sdo;
-    logic       sdo_valid;
-    logic [6:0] bit_index;
+    logic [ROWS-1:0] trig;
+    logic [ROWS-1:0] wl_en;
+    logic            skl_en;
+    logic            skr_en;
+    logic            blpre_n;
+    logic            sae;
+    logic            sdo;
+    logic            sdo_valid;
+    logic [7:0]      bit_index;
   } expected_t;
 
   // Idle: every output low but blpre_n
@@ -183,15 +190,15 @@ module dh_sequencer_tb;
     expected_t e;
     int r, p;
     e = expect_idle();
-    if (n >= 1 && n <= 64) begin
+    if (n >= 1 && n <= 8 * ROWS) begin
       r = (n - 1) / 8;
       p = n - 8 * r;
-      e.trig    = 8'(p <= 4) << r;
+      e.trig    = ROWS'(p <= 4) << r;
       e.blpre_n = p != 2;
-      e.wl_en   = 8'(p == 3 || p == 4) << r;
+      e.wl_en   = ROWS'(p == 3 || p == 4) << r;
       e.sae     = p == 4;
     end
-    if (n >= 5 && n <= 68) begin
+    if (n >= 5 && n <= CELLS + 4) begin
       e.bit_index = n - 5;
       e.sdo_valid = 1'b1;
       e.sdo       = array.normal_bit(n - 5);
@@ -204,18 +211,18 @@ module dh_sequencer_tb;
     expected_t e;
     int r, p, m;
     e = expect_idle();
-    if (n >= 1 && n <= 112) begin
+    if (n >= 1 && n <= 14 * ROWS) begin
       r = (n - 1) / 14;
       p = n - 14 * r;
       e.skl_en  = p <= 6;
       e.skr_en  = p >= 8 && p <= 13;
-      e.trig    = 8'((p >= 2 && p <= 5) || (p >= 9 && p <= 12)) << r;
+      e.trig    = ROWS'((p >= 2 && p <= 5) || (p >= 9 && p <= 12)) << r;
       e.blpre_n = p != 3 && p != 10;
-      e.wl_en   = 8'(p == 4 || p == 5 || p == 11 || p == 12) << r;
+      e.wl_en   = ROWS'(p == 4 || p == 5 || p == 11 || p == 12) << r;
       e.sae     = p == 5 || p == 12;
     end
     m = n - 13;
-    if (m >= 0 && m % 14 < 8 && m / 14 < 8) begin
+    if (m >= 0 && m % 14 < 8 && m / 14 < ROWS) begin
       e.bit_index = 8 * (m / 14) + m % 14;
       e.sdo_valid = 1'b1;
       e.sdo       = mask_bit(e.bit_index);
@@ -228,16 +235,16 @@ module dh_sequencer_tb;
     expected_t e;
     int r, p, m;
     e = expect_idle();
-    if (n >= 1 && n <= 40 * N) begin
+    if (n >= 1 && n <= 5 * N * ROWS) begin
       r = (n - 1) / (5 * N);
       p = (n - 1) % 5 + 1;
-      e.trig    = 8'(p <= 4) << r;
+      e.trig    = ROWS'(p <= 4) << r;
       e.blpre_n = p != 2;
-      e.wl_en   = 8'(p == 3 || p == 4) << r;
+      e.wl_en   = ROWS'(p == 3 || p == 4) << r;
       e.sae     = p == 4;
     end
     m = n - 5 * N;
-    if (m >= 0 && m % (5 * N) < 8 && m / (5 * N) < 8) begin
+    if (m >= 0 && m % (5 * N) < 8 && m / (5 * N) < ROWS) begin
       e.bit_index = 8 * (m / (5 * N)) + m % (5 * N);
       e.sdo_valid = 1'b1;
       e.sdo       = counted_bit(e.bit_index);
@@ -251,18 +258,18 @@ module dh_sequencer_tb;
     expected_t e;
     int r, p, m;
     e = expect_idle();
-    if (n >= 1 && n <= 8 * 14 * N) begin
+    if (n >= 1 && n <= ROWS * 14 * N) begin
       r = (n - 1) / (14 * N);
       p = (n - 1) % 14 + 1;
       e.skl_en  = p <= 6;
       e.skr_en  = p >= 8 && p <= 13;
-      e.trig    = 8'((p >= 2 && p <= 5) || (p >= 9 && p <= 12)) << r;
+      e.trig    = ROWS'((p >= 2 && p <= 5) || (p >= 9 && p <= 12)) << r;
       e.blpre_n = p != 3 && p != 10;
-      e.wl_en   = 8'(p == 4 || p == 5 || p == 11 || p == 12) << r;
+      e.wl_en   = ROWS'(p == 4 || p == 5 || p == 11 || p == 12) << r;
       e.sae     = p == 5 || p == 12;
     end
     m = n - (14 * N - 1);
-    if (m >= 0 && m % (14 * N) < 8 && m / (14 * N) < 8) begin
+    if (m >= 0 && m % (14 * N) < 8 && m / (14 * N) < ROWS) begin
       e.bit_index = 8 * (m / (14 * N)) + m % (14 * N);
       e.sdo_valid = 1'b1;
       e.sdo       = counted_bit(e.bit_index);
@@ -276,8 +283,8 @@ module dh_sequencer_tb;
       fail($sformatf("%s: %s is %b, expected %b", where, name, actual, expected));
   endfunction
 
-  function automatic void compare_row(string where, string name, logic [7:0] actual,
-                                      logic [7:0] expected);
+  function automatic void compare_row(string where, string name, logic [ROWS-1:0] actual,
+                                      logic [ROWS-1:0] expected);
     checks++;
     if (actual !== expected)
       fail($sformatf("%s: %s is %b, expected %b", where, name, actual, expected));
@@ -339,20 +346,20 @@ module dh_sequencer_tb;
 
   // CONTROL RULES
   // Checked at every change of a macro control, once the change has settled.
-  logic [7:0] was_trig;
-  logic       was_skl, was_skr, was_blpre_n, was_sae;
+  logic [ROWS-1:0] was_trig;
+  logic            was_skl, was_skr, was_blpre_n, was_sae;
 
   always @(trig or skl_en or skr_en or wl_en or blpre_n or sae) begin
     #0.1;
     if (reset_seen === 1'b1 && rst_n === 1'b1) begin
-      if ((skl_en !== was_skl || skr_en !== was_skr) && (was_trig !== 8'd0 || trig !== 8'd0))
+      if ((skl_en !== was_skl || skr_en !== was_skr) && (was_trig !== '0 || trig !== '0))
         fail($sformatf("skew went from %s to %s with trig %b before and %b after",
                        skew_name(was_skl, was_skr), skew_name(skl_en, skr_en), was_trig, trig));
       if (skl_en === 1'b1 && skr_en === 1'b1)
         fail("skl_en and skr_en both high");
       if ($countones(trig) > 1)
         fail($sformatf("trig %b has more than one row high", trig));
-      if ((wl_en & ~trig) !== 8'd0)
+      if ((wl_en & ~trig) !== '0)
         fail($sformatf("wl_en %b outside trig %b", wl_en, trig));
       if (sae === 1'b1 && blpre_n !== 1'b1)
         fail("sae high while blpre_n is low");
@@ -363,7 +370,7 @@ module dh_sequencer_tb;
 
       // Skew of each generation: none in the ID and vote reads, left then right in each pair of
       // the mask read and the screen
-      for (int r = 0; r < 8; r++)
+      for (int r = 0; r < ROWS; r++)
         if (trig[r] === 1'b1 && was_trig[r] !== 1'b1 && ref_active) begin
           generations[r]++;
           if (ref_mode % 2 == 0 && {skl_en, skr_en} !== 2'b00)
@@ -435,14 +442,15 @@ module dh_sequencer_tb;
       next_cycle();
       rst_n = 1'b1;
     end else if (reset_cycle < 0) begin
-      if (bits_expected != 64 || bits_matched != 64)
-        fail($sformatf("%s: %0d of %0d bits as expected, 64 due", label, bits_matched, bits_expected));
-      for (int r = 0; r < 8; r++)
+      if (bits_expected != CELLS || bits_matched != CELLS)
+        fail($sformatf("%s: %0d of %0d bits as expected, %0d due", label, bits_matched, bits_expected,
+                       CELLS));
+      for (int r = 0; r < ROWS; r++)
         if (generations[r] != GENERATIONS(mode))
           fail($sformatf("%s: row %0d generated %0d times", label, r, generations[r]));
       // The bench's own count against the cell file
       if (mode >= VOTE)
-        for (int i = 0; i < 64; i++) begin
+        for (int i = 0; i < CELLS; i++) begin
           checks++;
           if (reads_seen[i] != GENERATIONS(mode) || counted_bit(i) !== file_bit(mode, i))
             fail($sformatf("%s: cell %0d, %0d reads counted with result %b, the cell file gives %b",
@@ -451,15 +459,17 @@ module dh_sequencer_tb;
     end
     $display("%s: %0d of %0d bits as expected, %0d failures so far", label, bits_matched,
              bits_expected, failures);
+    if (ended && reset_cycle < 0)
+      $display("%s: busy fell at edge %0d", label, n);
   endtask
 
   // SECOND PATTERN
   // Distinct rows, each asymmetric about its middle column, and one to three marginal cells a row.
   task automatic load_pattern();
-    logic [63:0] normal, marginal;
-    normal   = 64'hF0E1_D2C3_B4A5_9687;
-    marginal = 64'h8340_2010_0804_0201;
-    for (int i = 0; i < 64; i++)
+    logic [127:0] normal, marginal;
+    normal   = 128'h8E71_6C59_473E_2B1D_F0E1_D2C3_B4A5_9687;
+    marginal = 128'hC102_0408_1020_4080_8340_2010_0804_0201;
+    for (int i = 0; i < CELLS; i++)
       array.set_cell(i, marginal[i] ? {normal[i], 2'b01} : {3{normal[i]}});
   endtask
 
@@ -480,21 +490,21 @@ module dh_sequencer_tb;
     idle(2);
 
     // START WHILE BUSY
-    run_read(1'b0, "ID read with starts while busy", -1, 3, 30, 68);
+    run_read(1'b0, "ID read with starts while busy", -1, 3, 30, ID_CYCLES - 1);
     idle(2);
-    run_read(1'b1, "mask read with starts while busy", -1, 7, 60, 118);
+    run_read(1'b1, "mask read with starts while busy", -1, 7, 60, MASK_CYCLES - 1);
     idle(2);
 
     // RESET IN A READ
-    run_read(1'b1, "mask read reset in row 3", 47);
+    run_read(1'b1, $sformatf("mask read reset in row %0d", RESET_ROW), 14 * RESET_ROW + 5);
     idle(3);
     run_read(1'b0, "ID read after a reset");
     idle(2);
-    run_read(1'b0, "ID read reset in row 3", 27);
+    run_read(1'b0, $sformatf("ID read reset in row %0d", RESET_ROW), 8 * RESET_ROW + 3);
     idle(3);
     run_read(1'b1, "mask read after a reset");
     idle(2);
-    run_read(1'b0, "ID read reset while shifting", 66);
+    run_read(1'b0, "ID read reset while shifting", ID_CYCLES - 3);
     idle(3);
     run_read(1'b0, "ID read after a reset while shifting");
 
@@ -518,11 +528,11 @@ module dh_sequencer_tb;
     idle(2);
     run_read(SCREEN, "repeated screen");
     idle(2);
-    run_read(VOTE, "vote read with starts while busy", -1, 3, 100, 207);
+    run_read(VOTE, "vote read with starts while busy", -1, 3, 100, VOTE_CYCLES - 1);
     idle(2);
-    run_read(SCREEN, "repeated screen reset in row 3", 230);
+    run_read(SCREEN, $sformatf("repeated screen reset in row %0d", RESET_ROW), 70 * RESET_ROW + 20);
     idle(3);
-    run_read(VOTE, "vote read reset in row 3", 80);
+    run_read(VOTE, $sformatf("vote read reset in row %0d", RESET_ROW), 25 * RESET_ROW + 5);
     idle(3);
     run_read(SCREEN, "repeated screen after a reset");
     run_read(ID, "ID read after a screen");

@@ -2,10 +2,16 @@
 
 `dh_sequencer` runs the Dhomark macro from the 1 MHz bench clock, one step per clock cycle. It
 generates the rows one at a time, reads each row through the column sense amplifiers and shifts the
-64 bits out on `sdo`. Four modes are set by `test` and `vote` at the start: the ID read, the mask
+bits out on `sdo`. Four modes are set by `test` and `vote` at the start: the ID read, the mask
 read, the vote read and the repeated screen. Bit i = 8 x row + column leaves first for i = 0, so row 0 goes out column 0
 first. The captured row sits in its own shift register, and shifting one row overlaps the generation
 of the next.
+
+The parameter ROWS sets the number of rows: 8 for dh_macro (64 bits, the default) and 16 for
+dh_macro128 (128 bits). Every row still holds eight cells, so only the row lines, the row counter
+and the last-row test follow ROWS, and the sequence of each row is the same in both builds. The
+build of 8 rows is equivalent to the design before ROWS was added (Yosys `equiv_induct` on the two,
+with the asynchronous resets made synchronous).
 
 ## Ports
 
@@ -17,9 +23,9 @@ of the next.
 | test | in | sampled with start: 0 for the ID, 1 for the mask read |
 | vote | in | sampled with start: 1 reads each row N = 5 times, for the vote read (test low) or the repeated screen (test high) |
 | q[7:0] | in | column output latches, q[c] is column c |
-| trig[7:0] | out | row generation trigger, low for precharge |
+| trig[ROWS-1:0] | out | row generation trigger, low for precharge |
 | skl_en, skr_en | out | skew left and skew right enables |
-| wl_en[7:0] | out | row word lines |
+| wl_en[ROWS-1:0] | out | row word lines |
 | blpre_n | out | bitline precharge, active low |
 | sae | out | column sense-amplifier enable |
 | sdo | out | serial data |
@@ -36,7 +42,7 @@ After reset every output is low except blpre_n, which is high. A start while bus
 | running | 1 | rows are still being generated |
 | test_mode | 1 | test as sampled with start |
 | vote_mode | 1 | vote as sampled with start |
-| row | 3 | row being generated |
+| row | $clog2(ROWS): 3 or 4 | row being generated |
 | step | 4 | step within the row (or within one of its N reads in the vote modes): 0 to 7 for the ID, 0 to 13 for the mask and the screen, 0 to 4 for the vote read |
 | rep | 3 | read of the row in the vote modes, 0 to N - 1; 0 in the ID and mask reads |
 | read_left | 8 | last skew-left read of the row in test mode |
@@ -45,14 +51,15 @@ After reset every output is low except blpre_n, which is high. A start while bus
 | shifts_left | 3 | shifts still to come for the row in the shifter |
 | sdo_valid, busy, done | 1 each | output flags |
 
-Every output comes straight from a flip-flop. The design holds 79 flip-flops and no latch (Yosys
-`synth`). N is a localparam; the counters and `rep` are $clog2(N) bits wide, since a counter holds at
+Every output comes straight from a flip-flop. The design holds 79 flip-flops at 8 rows and 96 at
+16 rows, and no latch (Yosys `synth`). N is a localparam; the counters and `rep` are $clog2(N) bits wide, since a counter holds at
 most N - 1 before the last read of the row is added.
 
 ## ID read
 
 Edge 0 is the rising edge that accepts start, and cycle n is the clock period after edge n. Row r
-takes edges 8r + 1 to 8r + 8.
+takes edges 8r + 1 to 8r + 8, for r from 0 to ROWS - 1. The last edge of each table is given for
+8 rows, with 16 rows in parentheses.
 
 | Edge | Change |
 |---|---|
@@ -62,11 +69,11 @@ takes edges 8r + 1 to 8r + 8.
 | 8r + 3 | blpre_n rises, wl_en[r] rises |
 | 8r + 4 | sae rises |
 | 8r + 5 | sae, wl_en[r] and trig[r] fall, q is loaded into the shifter |
-| 69 | sdo_valid and busy fall, done rises |
+| 69 (133) | sdo_valid and busy fall, done rises |
 
-Bit i of row r and column c is on sdo in cycle 8r + 5 + c. The 64 bits form one unbroken stream
-from cycle 5 to cycle 68, and the read takes 69 cycles against the limit of 100. Every trig is low
-for four cycles between two rows, and both skew enables stay low.
+Bit i of row r and column c is on sdo in cycle 8r + 5 + c. The bits form one unbroken stream
+from cycle 5 to cycle 68 (132). The read takes 69 cycles against the 64-bit macro's limit of 100,
+and 133 at 16 rows. Every trig is low for four cycles between two rows, and both skew enables stay low.
 
 ## Mask read
 
@@ -87,12 +94,12 @@ masks. Row r takes edges 14r + 1 to 14r + 14.
 | 14r + 9 to 14r + 12 | second generation and read, as at 14r + 2 to 14r + 5 |
 | 14r + 13 | sae, wl_en[r] and trig[r] fall, the left read XOR q is loaded into the shifter |
 | 14r + 14 | skr_en falls |
-| 119 | sdo_valid and busy fall, done rises |
+| 119 (231) | sdo_valid and busy fall, done rises |
 
 Bit i is on sdo in cycle 14r + 13 + c. A skew enable changes only at an edge with every trig low in
 the cycle before and the cycle after, and one enable falls a full cycle before the other rises. The
 mask read takes 119 cycles. It is longer than an ID read because each row needs two generations and
-four skew changes, each with trig low on both sides.
+four skew changes, each with trig low on both sides. At 16 rows it takes 231 cycles.
 
 ## Vote read
 
@@ -110,11 +117,11 @@ takes edges 25r + 5g + 1 to 25r + 5g + 5.
 | 25r + 5g + 3 | blpre_n rises, wl_en[r] rises |
 | 25r + 5g + 4 | sae rises |
 | 25r + 5g + 5 | sae, wl_en[r] and trig[r] fall; q is counted, or for g = 4 the majority is loaded into the shifter |
-| 208 | sdo_valid and busy fall, done rises |
+| 208 (408) | sdo_valid and busy fall, done rises |
 
 trig is low for one cycle between two generations, which precharges the row's cells before the
 next one. Bit i of row r and column c is on sdo in cycle 25r + 25 + c, and the vote read takes 208
-cycles. Both skew enables stay low.
+cycles, or 408 at 16 rows. Both skew enables stay low.
 
 ## Repeated screen
 
@@ -125,16 +132,21 @@ counter adds its left read XOR q. At the last one the shifter takes each column'
 (counter above 0, or the last XOR) and the counters clear. Pair k (0 to 4) of row r takes edges
 70r + 14k + 1 to 70r + 14k + 14, with the changes of the mask read's table at 70r + 14k + 1 to
 70r + 14k + 14 in place of 14r + 1 to 14r + 14; the shifter is loaded at 70r + 69 and busy falls
-and done rises at 567.
+and done rises at 567 (1127).
 
-Bit i is on sdo in cycle 70r + 69 + c, and the repeated screen takes 567 cycles. A cell is masked if
+Bit i is on sdo in cycle 70r + 69 + c, and the repeated screen takes 567 cycles, or 1127 at 16
+rows. A cell is masked if
 any of its N pairs read differently with the skew left and right.
 
 ## Cycle counts
 
-| Mode | test | vote | Generations a row | Start edge to done |
-|---|---|---|---|---|
-| ID read | 0 | 0 | 1 | 69 |
-| Mask read | 1 | 0 | 2 | 119 |
-| Vote read | 0 | 1 | 5 | 208 |
-| Repeated screen | 1 | 1 | 10 | 567 |
+Start edge to done, as the logic bench measures them (`benches/logic.py`, the edge at which busy
+falls in every whole read of each build). They equal 8 x ROWS + 5, 14 x ROWS + 7, 25 x ROWS + 8
+and 70 x ROWS + 7.
+
+| Mode | test | vote | Generations a row | 8 rows | 16 rows |
+|---|---|---|---|---|---|
+| ID read | 0 | 0 | 1 | 69 | 133 |
+| Mask read | 1 | 0 | 2 | 119 | 231 |
+| Vote read | 0 | 1 | 5 | 208 | 408 |
+| Repeated screen | 1 | 1 | 10 | 567 | 1127 |

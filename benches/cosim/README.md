@@ -1,13 +1,18 @@
 # Sequencer co-simulation
 
 The sequencer RTL runs inside ngspice through a d_cosim instance on Icarus Verilog. `make cosim`
-compiles the wrapper `dh_sequencer_cosim` and `rtl/dh_sequencer.sv` into
-`build/cosim/dh_sequencer.vvp`. The wrapper packs the inputs into one 13-bit vector and the outputs
-into one 24-bit vector.
+compiles the wrapper `dh_sequencer_cosim` and `rtl/dh_sequencer.sv` twice: into
+`build/cosim/dh_sequencer.vvp` with 8 rows for dh_macro, and into `build/cosim/dh_sequencer16.vvp`
+with 16 rows for dh_macro128 (`iverilog -P dh_sequencer_cosim.ROWS=16`). The wrapper packs the
+inputs into one 13-bit vector, and puts the outputs on three vectors: trig, wl_en (ROWS bits each)
+and the eight single outputs. The Icarus shim of d_cosim handles at most 32 bits a port. With one
+40-bit output vector at 16 rows every output stayed low, without a warning.
 
-`sequencer_io.spice` contains the clock and control sources, the bridges, the d_cosim instance, a
-sky130_fd_sc_hd__buf_2 on every output and a sky130_fd_sc_hd__dfxtp_1 load on every q input. A deck
-includes it at top level after the kit's models and the standard cells:
+`sequencer_io.spice` (8 rows) and `sequencer_io16.spice` (16 rows) contain the clock and control
+sources, the bridges, the d_cosim instance on the build's vvp, a sky130_fd_sc_hd__buf_2 on every
+output and a sky130_fd_sc_hd__dfxtp_1 load on every q input. `python3 benches/cosim/sequencer_io.py`
+writes both, and `make cosim` fails if either differs from the script's output (`--check`). A deck
+includes one at top level after the kit's models and the standard cells:
 
 ```
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -28,7 +33,7 @@ Vvlogic vlogic 0 {vlogic}
 | test | from the fragment | rises at t_start2 - 0.5 us and stays high |
 | vote | from the fragment | falls at 100 ns, rises at t_vote and stays high (beyond tstop in a deck of ID and mask reads) |
 | q0 to q7 | to the sequencer | column outputs of the macro, each loaded by a flip-flop D input |
-| trig0 to trig7, wl_en0 to wl_en7 | to the macro | row controls |
+| trig0 to trig7, wl_en0 to wl_en7 (to trig15, wl_en15 at 16 rows) | to the macro | row controls |
 | skl_en, skr_en, blpre_n, sae | to the macro | skew, precharge and sense controls |
 | sdo, sdo_valid, busy, done | to the bench | serial output and flags |
 
@@ -49,5 +54,7 @@ from the node vlogic.
 - t_vote must lie after 102 ns. For a vote read or repeated screen it lies before the start pulse
   (0.4u in the vote deck); a deck without one puts it beyond tstop (1 s in the macro deck).
 - With the macro deck's times the ID read starts at the edge at 1 us and BUSY falls at 70 us; the
-  mask read starts at the edge at 72 us.
+  mask read starts at the edge at 72 us. At 16 rows BUSY falls at 134 us.
+- A deck of dh_macro128 links `build/cosim/dh_sequencer16.vvp` into its run folder, as the macro
+  deck links `build/cosim/dh_sequencer.vvp`.
 - An unknown sequencer output shows as vlogic/2 on its bridge, ahead of the buffer.
