@@ -12,7 +12,7 @@ CELL_CONFIG := signoff/dhomark_cell.toml
 MACRO_CONFIG := signoff/dhomark_macro.toml
 PERIPHERY := dh_trigdrv dh_wldrv dh_skewdrv dh_blpre dh_colsa dh_outlatch
 
-.PHONY: all deps levels layout plots test signoff id check crossings macro-extracted flow clean
+.PHONY: all deps levels layout plots test signoff id check crossings macro-extracted macro128 flow clean
 all: cosim levels layout
 
 include mk/sequencer.mk
@@ -121,6 +121,13 @@ macro-extracted: deps all
 	-signoff run -j 4 extracted/dhomark_extracted.toml
 	-signoff sim -j 4 --corner tt,sf --samples 2 --out $(MACRO_EXTRACTED)/view $(CONFIG) macro
 	$(PYTHON) extracted/record.py build/signoff/dhomark_extracted extracted/record.md --work $(MACRO_EXTRACTED)
+
+# Outside CI: the 128-bit macro deck (an ID read) at tt and sf with two mismatch samples each; CI runs it at
+# tt. The runs and their figures stay in build/macro128; a failed row is printed, not fatal, so that it
+# can be recorded.
+macro128: deps all
+	-signoff sim -j 4 --corner tt,sf --samples 2 --out build/macro128 $(CONFIG) macro128
+	grep -h "^# ID" build/macro128/spec/macro128/*/post.log
 
 clean:
 	rm -rf build

@@ -1,11 +1,13 @@
-"""Figures of one run of the macro deck.
+"""Figures of one run of a macro deck.
 
-Usage: python3 benches/macro_post.py [--probes FILE]
+Usage: python3 benches/macro_post.py [--rows 16 --id-only --raw macro128.raw --tstop 136u] [--probes FILE]
 
-The deck's probes are named as in dh_macro_sim (xm.trign0_far, xm.xarray.xr0c0.vl, ...). A deck that
-simulates another view of the macro names them otherwise: --probes gives a JSON file whose "vectors"
-maps each such name to the vector that stands for it in that deck's rawfile (benches/macro_flat.py
-writes one for the flat extraction). Every other vector is the deck's own and keeps its name.
+The 64-bit deck (benches/macro.sp, the default) reads the ID and then the test mode on row 0; the 128-bit
+deck (benches/macro128.sp) reads the ID alone. The deck's probes are named as in dh_macro_sim
+(xm.trign0_far, xm.xarray.xr0c0.vl, ...). A deck that simulates another view of the macro names them
+otherwise: --probes gives a JSON file whose "vectors" maps each such name to the vector that stands for it
+in that deck's rawfile (benches/macro_flat.py writes one for the flat extraction). Every other vector is the
+deck's own and keeps its name.
 """
 import argparse
 import json
@@ -21,8 +23,7 @@ from dhomark.rawfile import run_plot
 from dhomark.readout import (charge, crossings, edge_delays, idle_current, last_crossing, latched_bits, level,
                              lowest_high, low_node_peak, pulse, shifted_bits, single_crossing, split_at, word)
 
-ROWS = COLUMNS = 8
-TSTOP = 93e-6
+COLUMNS = 8
 BEFORE_READ = 50e-9        # cell state is taken this long before the word line rises
 READ_GUARD = 250e-9        # a quarter cycle around WL_EN, far beyond the word-line driver's delay
 
@@ -32,12 +33,23 @@ READ_GUARD = 250e-9        # a quarter cycle around WL_EN, far beyond the word-l
 IDLE_MARGIN = 1e-6
 
 
+def seconds(text):
+    """A time with an optional SPICE suffix (93u, 136e-6)."""
+    scale = {"m": 1e-3, "u": 1e-6, "n": 1e-9}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--probes", type=Path, help="JSON file that renames the macro's probes")
+    parser.add_argument("--rows", type=int, choices=(8, 16), default=8, help="the macro's rows")
+    parser.add_argument("--id-only", action="store_true", help="the deck reads the ID alone, no test mode")
+    parser.add_argument("--raw", default="macro.raw", help="the deck's rawfile in its run folder")
+    parser.add_argument("--tstop", type=seconds, default=93e-6, help="the deck's stop time")
     arguments = parser.parse_args()
+    rows = arguments.rows
     renamed = json.loads(arguments.probes.read_text())["vectors"] if arguments.probes else {}
-    plot, vdd, lookup = run_plot("macro.raw", TSTOP, missing=SystemExit)
+    plot, vdd, lookup = run_plot(arguments.raw, arguments.tstop, missing=SystemExit)
     time = plot["time"]
     threshold = float(os.environ["SIGNOFF_VLOGIC"]) / 2
 
@@ -46,9 +58,11 @@ def main():
 
     # SERIAL OUTPUT
     _, bits = shifted_bits(time, vector("v(clk)"), vector("v(sdo)"), vector("v(sdo_valid)"), threshold)
-    if bits.size < ROWS * COLUMNS + COLUMNS:
-        raise SystemExit(f"only {bits.size} bits shifted out")
-    identity, mask = bits[:ROWS * COLUMNS], bits[ROWS * COLUMNS:ROWS * COLUMNS + COLUMNS]
+    # The 64-bit deck stops inside the mask read, after its first row.
+    expected_bits = rows * COLUMNS + (0 if arguments.id_only else COLUMNS)
+    if bits.size < expected_bits or (arguments.id_only and bits.size != expected_bits):
+        raise SystemExit(f"{bits.size} bits shifted out, expected {expected_bits}")
+    identity, mask = bits[:rows * COLUMNS], bits[rows * COLUMNS:expected_bits]
 
     # CELL STATES BEFORE EACH READ
     def row_states(row, read_time):
@@ -57,21 +71,23 @@ def main():
                          for column in range(COLUMNS)])
 
     test_start = crossings(time, vector("v(test)"), threshold)
-    if test_start.size != 1:
-        raise SystemExit("test input did not rise once")
+    if test_start.size != (0 if arguments.id_only else 1):
+        raise SystemExit(f"test input rose {test_start.size} times")
+    normal_end = test_start[0] if test_start.size else time[-1]
     expected = []
-    for row in range(ROWS):
+    for row in range(rows):
         reads = crossings(time, vector(f"v(wl_en{row})"), threshold)
-        normal = reads[reads < test_start[0]]
+        normal = reads[reads < normal_end]
         if normal.size != 1:
             raise SystemExit(f"row {row}: {normal.size} word-line pulses in the normal read")
         expected.append(row_states(row, normal[0]))
     expected = np.concatenate(expected)
-    test_reads = crossings(time, vector("v(wl_en0)"), threshold)
-    test_reads = test_reads[test_reads > test_start[0]]
-    if test_reads.size != 2:
-        raise SystemExit(f"row 0: {test_reads.size} word-line pulses in the test mode, expected 2")
-    expected_mask = row_states(0, test_reads[0]) ^ row_states(0, test_reads[1])
+    if not arguments.id_only:
+        test_reads = crossings(time, vector("v(wl_en0)"), threshold)
+        test_reads = test_reads[test_reads > test_start[0]]
+        if test_reads.size != 2:
+            raise SystemExit(f"row 0: {test_reads.size} word-line pulses in the test mode, expected 2")
+        expected_mask = row_states(0, test_reads[0]) ^ row_states(0, test_reads[1])
 
     # ENERGY OVER GENERATION AND NORMAL READOUT
     busy_rise = crossings(time, vector("v(busy)"), threshold)
@@ -83,18 +99,19 @@ def main():
     energy = charge(time, supply_current, busy_rise[0], busy_fall[0]) * vdd
 
     # IDLE CURRENT BETWEEN THE ID READ AND THE TEST MODE
-    controls = [(vector(f"v(trig{row})"), False) for row in range(ROWS)]
-    controls += [(vector(f"v(wl_en{row})"), False) for row in range(ROWS)]
-    controls += [(vector("v(sae)"), False), (vector("v(skl_en)"), False), (vector("v(skr_en)"), False),
-                 (vector("v(blpre_n)"), True)]
-    try:
-        idle, _ = idle_current(time, supply_current, controls, threshold, test_start[0], IDLE_MARGIN)
-    except ValueError as error:
-        raise SystemExit(f"idle current: {error}")
+    if not arguments.id_only:
+        controls = [(vector(f"v(trig{row})"), False) for row in range(rows)]
+        controls += [(vector(f"v(wl_en{row})"), False) for row in range(rows)]
+        controls += [(vector("v(sae)"), False), (vector("v(skl_en)"), False), (vector("v(skr_en)"), False),
+                     (vector("v(blpre_n)"), True)]
+        try:
+            idle, _ = idle_current(time, supply_current, controls, threshold, test_start[0], IDLE_MARGIN)
+        except ValueError as error:
+            raise SystemExit(f"idle current: {error}")
 
     # TRIGGER ORDER AT THE FAR END OF EACH ROW
     overlaps, fall_leads, generations = [], [], {}
-    for row in range(ROWS):
+    for row in range(rows):
         trign, trigp = vector(f"v(xm.trign{row}_far)"), vector(f"v(xm.trigp{row}_far)")
         try:
             overlaps.append(edge_delays(time, trign, trigp, vdd / 2))
@@ -107,7 +124,7 @@ def main():
     # READ MARGINS OVER EVERY WORD-LINE PULSE
     strobe = vector("v(sae)")
     splits, low_nodes, q_levels = [], [], []
-    for row in range(ROWS):
+    for row in range(rows):
         rises = crossings(time, vector(f"v(wl_en{row})"), threshold)
         falls = crossings(time, vector(f"v(wl_en{row})"), threshold, rising=False)
         if rises.size != falls.size or np.any(falls <= rises) or np.any(rises[1:] <= falls[:-1]):
@@ -142,10 +159,12 @@ def main():
     latched_row0 = [int(level(time, vector(f"v(q{column})"), capture) > threshold) for column in range(COLUMNS)]
 
     print(f"bits_matched = {int(np.sum(identity == expected))}")
-    print(f"mask_matched = {int(np.sum(mask == expected_mask))}")
-    print(f"energy_pj_per_bit = {energy / (ROWS * COLUMNS) * 1e12:.3f}")
+    if not arguments.id_only:
+        print(f"mask_matched = {int(np.sum(mask == expected_mask))}")
+    print(f"energy_pj_per_bit = {energy / (rows * COLUMNS) * 1e12:.3f}")
     print(f"peak_current_ma = {supply_current[window].max() * 1e3:.2f}")
-    print(f"idle_current_ua = {idle * 1e6:.4g}")
+    if not arguments.id_only:
+        print(f"idle_current_ua = {idle * 1e6:.4g}")
     print(f"t_ov_min_ns = {overlaps.min() * 1e9:.3f}")
     print(f"t_ov_max_ns = {overlaps.max() * 1e9:.3f}")
     print(f"trig_fall_lead_min_ns = {fall_leads.min() * 1e9:.3f}")
@@ -153,13 +172,19 @@ def main():
     print(f"low_node_rise_max_v = {max(low_nodes):.3f}")
     print(f"q_high_min_v = {q_high_min:.3f}")
     print(f"reads = {len(splits) // COLUMNS}")
-    print(f"id_low = {word(identity[:32])}")
-    print(f"id_high = {word(identity[32:])}")
+    if rows == 8:
+        print(f"id_low = {word(identity[:32])}")
+        print(f"id_high = {word(identity[32:])}")
+    else:
+        for index in range(0, identity.size, 32):
+            print(f"id_word{index // 32} = {word(identity[index:index + 32])}")
     print(f"ones = {int(identity.sum())}")
-    print(f"mask_ones = {int(mask.sum())}")
-    print(f"mask_row0 = {word(mask)}")
+    if not arguments.id_only:
+        print(f"mask_ones = {int(mask.sum())}")
+        print(f"mask_row0 = {word(mask)}")
     print(f"row0_shifted = {word(identity[:COLUMNS])}")
     print(f"row0_q_latched = {word(latched_row0)}")
+    print(f"# ID 0x{word(identity):0{identity.size // 4}x} (bit i = 8 x row + column is the i-th bit out of SDO)")
 
 
 if __name__ == "__main__":

@@ -204,30 +204,38 @@ Mask procedure
 --------------
 
 The test mode is run once per chip on the production tester, at the conditions where the skew was
-sized, and its mask is stored with the chip.
+sized. The node itself keeps no mask: it has no non-volatile memory, which a PUF ID is there to avoid
+("Modified Ring-Oscillator Physical Unclonable Function (RO-PUF) based PRBS Generation as a Device
+Signature in Distributed Brain Implants", Section I-A). The mask goes with the node's record into the
+system's database.
 
 1. Power the chip at 1.8 V and hold it at 27 C (the skew is sized at 1.8 V, 27 C, and the flagged
    fraction and coverage below are measured there).
 2. Assert rst_n, release it, and start a repeated screen (test and vote high with start). Shift out the
    64 mask bits: each is the OR of five skew-left and skew-right pairs, so a cell that fast noise
    carries across the skew's edge in any pair is masked.
-3. Start a vote read (vote high, test low) and check that the unmasked bits are equal in two reads.
-4. Store the 64-bit mask in the node's non-volatile memory. The mask reveals which bits are weak, not
-   their values, so it may be stored in the clear.
+3. Start a vote read (vote high, test low) twice and check that the unmasked bits are equal in the two
+   reads. The first is the node's reference ID.
+4. Send the tester's record, the reference ID and the 64-bit mask, to the system's database under the
+   node's serial number. The mask tells which bits are weak, not their values, so the record may be
+   kept in the clear.
 
 A single mask read (test high, vote low) is still available; the model's figures below give its
 flagged fraction and coverage beside the repeated screen's.
 
-In the field the node reads the ID with the vote read (vote high, test low) at any supply and temperature
-of the range and keeps only the bits whose mask bit is 0. The section "The ID in use" gives, as model
-estimates, the kept bits and the error of the masked ID per read at each corner.
+In the field the node reads its ID with the vote read (vote high, test low) at any supply and
+temperature of the range and sends it raw, every bit, in its packets. The hub compares it with each
+record of the database over that record's kept bits (mask bit 0) and takes the nearest. The section
+"The ID in use" gives, as model estimates, the kept bits, the error of the ID over them per read and
+the hub's misidentification at each corner.
 
 The ID in use
 -------------
 
-The specification's rows are taken before masking. What the implant system uses is the ID after
-masking: the hub must tell each node from the others by its masked ID, and the node must read its own
-ID the same way each time, since its time slot is seeded from it. The figures in this section are model
+The specification's rows are taken before masking. What the implant system uses is the ID over the
+kept bits: the node sends its raw vote-read ID, the hub compares it with each node's record over that
+record's kept bits and must tell the nodes apart, and the node must read its own ID the same way each
+time. The figures in this section are model
 estimates (M): ngspice's transient devices are silent, so the population bench takes the branches'
 noise from .noise on the nominal cell at 1.8 V, 27 C of each process corner and feeds it to the model
 of ``dhomark/reliability.py``.
@@ -428,9 +436,9 @@ and a single screen catches only 81% of the errors. For the tester and the syste
 
 - The repeated screen is the production screen (the mask procedure above): it lifts coverage to 99% at
   sf, and it flags 25.0 to 27.9% of the cells there, so 46 to 48 bits are kept.
-- With that mask and the vote read, the masked ID differs from its reference in 1.12e-3 to 1.24e-3 of
-  the reads at sf, about one read in 800 to 900. A node that seeds its time slot from its ID sees that
-  rate; the other corners are at or below 6.8e-4 (ff).
+- With that mask and the vote read, the ID over the kept bits differs from the reference in 1.12e-3 to
+  1.24e-3 of the reads at sf, about one read in 800 to 900; the other corners are at or below 6.8e-4
+  (ff).
 - 1e-3 at sf would need the skew 1.5 to 2.8% larger, which raises the repeated screen's flagged
   fraction to 25.2 to 28.3%. The skew is not changed: it would lower the ID's error at sf by 11 to 19%
   at the cost of more flagged cells at every corner, and the specification's flagged-fraction row would

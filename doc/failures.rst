@@ -397,3 +397,44 @@ smoothing is an FFT convolution, which rounds at about 1e-17 of a chance of one,
 be near zero came out a little below it. The smoothing now clips at zero, the model states its floor
 (a kept bit's error below about 1e-15), and a known-answer test holds a population far below the floor
 to non-negative figures.
+
+One slow cell stopped the population bench
+------------------------------------------
+
+The design review (R16) found that with another fixed seed the population bench at ss stopped with "1
+cells undecided at 10 ns": every transient ended at 10 ns and any cell still split under VDD/2 there
+aborted the run. At ss, 1.62 V, 0 C the latch of a cell near its trip point settles, after the precharge
+release, with both nodes near 0.6 V, where the cross-coupled NMOS sit in subthreshold (Vgs 0.61 V against
+a threshold of 0.667 V) and the PMOS near theirs, so the regeneration time constant of the extracted cell is
+0.93 ns there against 0.26 ns at tt, 1.8 V, 27 C. The slowest cell found (seed 3, sample 30001, chunk 0,
+cell 22) split by 0.4 mV at the release and decided at 7.08 ns; its neighbour on the same trigger driver
+decided in 1.3 ns, and the drivers' edges and the skew lines were normal, so the cause is the latch's
+ordinary metastability at low supply and cold, not a fault of the cell or its drivers. The bench now
+reruns only a case that leaves a cell undecided, to 100 ns and then to the sequencer's 2 us before the
+read, and counts a cell still undecided as a flip. Seeds 1 and 3 to 6 at ss (2,400 cells) decided by
+7.08 ns at most, so the reruns did not run in them; a scratch copy with the stops pulled in to 5 and 6 ns
+gave the same counts as the normal run. A pfet_01v8_lvt latch pair would cut the time constant at ss cold
+to 0.175 ns (scratch netlist); it is not taken, since nothing misses.
+
+A longer step over the 2 us window moved decisions
+--------------------------------------------------
+
+The first window rerun capped the step at 1 ns with the default tolerances and moved decision times by
+up to 5.2 ns (the slowest cell from 7.08 to 2.59 ns); caps of 100 and 200 ps turned bits over in the race.
+The window stage now runs with ``trtol=1 reltol=1e-4`` under its 1 ns cap (same bits, decision times
+within 0.35 ns of a 10 ps reference), and the 100 ns stage keeps the first run's 50 ps step. A strict
+check that every earlier-decided cell decides alike in a rerun then failed on a cell decided at 3.5 ns,
+which a near-trip cell may do under another integration: only cells decided within twice the median must
+agree, and a slower one keeps its earlier bit.
+
+The 16-row sequencer drove nothing in co-simulation
+---------------------------------------------------
+
+With the co-simulation wrapper's outputs packed into one vector, 40 bits at 16 rows, every output of
+the 16-row build stayed low in ngspice (blpre_n too), with no warning. ngspice's link to Icarus passes
+at most 32 bits a port. The wrapper now has three output ports (trig, wl_en and the eight single
+outputs), and the decks' bracket lists and node names are unchanged; the new 8-row build gives the old
+one's output waveforms exactly over 195 us of an ID and a mask read (a scratch deck with switching q).
+Two smaller slips on the way: Icarus refuses a string parameter whose default is a conditional
+expression, so the array model picks its default file in its initial block; and seed 1 of the 128-cell
+array file drew no marginal cell in row 15, which its generator refuses, so the file uses seed 2.
