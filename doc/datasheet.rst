@@ -11,6 +11,11 @@ the left and once on the right exposes the cells whose mismatch is smaller than 
 production tester masks those bits. A sequencer on sky130_fd_sc_hd reads the 8 by 8 array row by row
 through eight column sense amplifiers onto one serial output.
 
+A second variant, dh_macro128, holds 128 bits in 16 rows of eight cells. It is drawn from the same
+leaves at the same pitch (16 row slices, the same eight column slices and two skew drivers), so each row
+line still carries eight cells and each bitline carries 16. The sequencer takes the row count as a
+parameter. Where a figure below does not name the variant, it is dh_macro's.
+
 Summary
 -------
 
@@ -22,7 +27,7 @@ Summary
      - Value
      - Condition
    * - Identity bits
-     - 64
+     - 64 (dh_macro) or 128 (dh_macro128)
      -
    * - Supply (VDD)
      - 1.62 to 1.98 V
@@ -34,16 +39,16 @@ Summary
      - 1 MHz
      -
    * - ID read
-     - 69 clock cycles
+     - 69 clock cycles (133 at 16 rows)
      - from the start edge to done
    * - Mask read (test mode)
-     - 119 clock cycles
+     - 119 clock cycles (231 at 16 rows)
      -
    * - Vote read (vote high)
-     - 208 clock cycles
+     - 208 clock cycles (408 at 16 rows)
      - each row generated and read five times, each bit the majority
    * - Repeated screen (test and vote high)
-     - 567 clock cycles
+     - 567 clock cycles (1127 at 16 rows)
      - five skew-left and skew-right pairs a row, the mask the OR of their XORs
    * - Energy per bit, generation and readout
      - 1.60 pJ (limit 10)
@@ -117,10 +122,15 @@ BLPRE_N and the skew enables and reads Q; SAE and BLPRE_N each load all eight co
 
 .. include:: dh_macro_pins.rst
 
+dh_macro128 has the same pins with TRIG[15:0] and WL_EN[15:0]:
+
+.. include:: dh_macro128_pins.rst
+
 Timing
 ------
 
-Edge 0 is the rising clock edge that accepts start, and cycle n is the clock period after edge n.
+Edge 0 is the rising clock edge that accepts start, and cycle n is the clock period after edge n. R is
+the row count, 8 for dh_macro and 16 for dh_macro128; the logic bench measures every count below at both.
 
 ID read
 ~~~~~~~
@@ -145,11 +155,11 @@ Row r takes edges 8r + 1 to 8r + 8.
      - SAE rises; the column amplifiers decide and the output latches take the row
    * - 8r + 5
      - SAE, word line and TRIG of row r fall; the row is loaded into the shift register
-   * - 69
+   * - 8R + 5 (69 at 8 rows, 133 at 16)
      - sdo_valid and busy fall, done rises
 
-Bit i of row r and column c is on sdo in cycle 8r + 5 + c. The 64 bits form one unbroken stream from
-cycle 5 to cycle 68.
+Bit i of row r and column c is on sdo in cycle 8r + 5 + c. The 8R bits form one unbroken stream from
+cycle 5 to cycle 8R + 4.
 
 Mask read
 ~~~~~~~~~
@@ -176,7 +186,7 @@ on the right, and the XOR of the two reads is shifted out. A 1 marks a cell to m
      - second generation and read; the left read XOR the right read is loaded into the shift register
    * - 14r + 14
      - skew right off
-   * - 119
+   * - 14R + 7 (119 at 8 rows, 231 at 16)
      - sdo_valid and busy fall, done rises
 
 Bit i of the mask is on sdo in cycle 14r + 13 + c. A skew enable changes only with every TRIG low in
@@ -190,7 +200,7 @@ generation as in the ID read, and the sequencer counts each column's ones in a 3
 generation g (0 to 4) takes edges 25r + 5g + 1 to 25r + 5g + 5: trig[r] rises, blpre_n falls, blpre_n
 rises with wl_en[r], sae rises, and sae, wl_en[r] and trig[r] fall. At the fifth capture the shifter
 takes each column's majority (three or more ones) and the counters clear. Bit c of row r is on sdo in
-cycle 25r + 25 + c; done rises at edge 208. Both skew enables stay low.
+cycle 25r + 25 + c; done rises at edge 25R + 8 (208 at 8 rows, 408 at 16). Both skew enables stay low.
 
 Repeated screen
 ~~~~~~~~~~~~~~~
@@ -198,7 +208,7 @@ Repeated screen
 With test and vote high each row takes five skew-left and skew-right pairs, each exactly the mask
 read's 14 steps: pair k of row r takes edges 70r + 14k + 1 to 70r + 14k + 14. Each pair's XOR is
 counted, and the mask bit is 1 when any of the five pairs differed. The row's mask is loaded at
-edge 70r + 69, and done rises at edge 567.
+edge 70r + 69, and done rises at edge 70R + 7 (567 at 8 rows, 1127 at 16).
 
 Mask procedure
 --------------
@@ -212,11 +222,11 @@ system's database.
 1. Power the chip at 1.8 V and hold it at 27 C (the skew is sized at 1.8 V, 27 C, and the flagged
    fraction and coverage below are measured there).
 2. Assert rst_n, release it, and start a repeated screen (test and vote high with start). Shift out the
-   64 mask bits: each is the OR of five skew-left and skew-right pairs, so a cell that fast noise
+   64 (or 128) mask bits: each is the OR of five skew-left and skew-right pairs, so a cell that fast noise
    carries across the skew's edge in any pair is masked.
 3. Start a vote read (vote high, test low) twice and check that the unmasked bits are equal in the two
    reads. The first is the node's reference ID.
-4. Send the tester's record, the reference ID and the 64-bit mask, to the system's database under the
+4. Send the tester's record, the reference ID and the mask, to the system's database under the
    node's serial number. The mask tells which bits are weak, not their values, so the record may be
    kept in the clear.
 
