@@ -88,8 +88,11 @@ def deck(conditions, header, prefix, branch_voltage, runs, stop=TSTOP):
     held = " ".join(f"i(vhl{cell}) i(vhr{cell})" for cell in range(CHUNK))
     latches = decision.saved(CHUNK, ROW)
     # With KLU a run takes about a fifth less time than with the solver ngspice uses here without the
-    # option, for the same figures (population at tt, two samples, run with each).
-    lines += ["", ".options klu"]
+    # option, for the same figures (population at tt, two samples, run with each). Each transient's
+    # operating point goes straight to gmin stepping (noopiter): the direct Newton iteration on the
+    # held cells often ran its 100 iterations and failed first. On one chunk at tt that took 5% fewer
+    # iterations for the same held currents and the same latch voltages at every point of every run.
+    lines += ["", ".options klu noopiter"]
     lines += ["", ".control", f"option temp={REFERENCE[1]}", "op", f"write {prefix}held.raw v(tmon) v(vmon) {held}",
               "destroy all"]
     for cell in range(CHUNK):

@@ -17,7 +17,11 @@ SOURCES = """\
 * first clock edge.
 .param t_reset=0.25u
 
-Vclk clk_source 0 PULSE(0 {vlogic} 1u 2n 2n 498n 1u)
+* The sequencer takes only the rising clock edge, and the benches sample sdo at the falling one, so
+* the clock falls 4 ns before each rising edge instead of in mid-cycle: ngspice shrinks its step at
+* every edge and takes about 15 points to grow it back, and a fall this close to the next rise shares
+* those points with it.
+Vclk clk_source 0 PULSE(0 {vlogic} 1u 2n 2n 994n 1u)
 Rclk clk_source clk 1k
 
 Vrst_n rst_n_source 0 PWL(0 {vlogic} 100n {vlogic} 102n 0 {t_reset} 0 {t_reset+2n} {vlogic})
