@@ -86,12 +86,8 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs even when an earlier one fails, so that one run reports them all.
-# signoff runs at most four decks at once: eight copies of one population chunk at once took 36% more
-# CPU time each than four (47.6 s against 36.2 s on 8 cores), as the decks share the cache and memory,
-# and CI is held to its CPU time because a later machine may have two cores.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 SIGNOFF_ALL = status=0; for config in $(CONFIG) $(CELL_CONFIG) $(MACRO_CONFIG); do \
-	signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done
+	signoff run $$config || status=1; done
 
 signoff: all
 	$(SIGNOFF_ALL); exit $$status

@@ -753,6 +753,63 @@ The test-mode coverage is pooled from few flips, so its 95% Wilson interval is g
 The model, with its supply and temperature drift fitted to each run's flip fraction, gives the chance
 that a run of 400 cells shows a coverage under 90% as 0 in nine of the ten runs and 0.004 in one sample at sf.
 
+The 128-bit macro
+~~~~~~~~~~~~~~~~~
+
+dh_macro128 is read by the sequencer at 16 rows. Its deck (``benches/macro128.sp``) runs an ID read of the
+decks' view of dh_macro128 (every leaf extracted, the stated wire at the new line lengths, the sequencer
+in co-simulation); column_read16 reads the drawn column slice with 16 extracted cells on its bitlines.
+CI runs the deck at tt (signoff requires two mismatch samples; the plan asked for one) and column_read16
+at the five corners with two samples (``.ci/run`` on commit ea90d63); ``make macro128`` runs the deck at tt
+and sf with two samples (commit 655686e, the same deck). Ranges are over the two samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 6 14 20 20
+
+   * - Figure
+     - Src
+     - Limit or budget
+     - tt
+     - sf
+   * - Bits shifted out equal to the cells
+     - E
+     - 128
+     - 128
+     - 128
+   * - Energy per bit, generation and readout, pJ
+     - E
+     - at most 10 at tt
+     - 1.679 to 1.680
+     - 1.378 to 1.379
+   * - Peak supply current, mA
+     - E
+     - at most 20
+     - 10.15 to 10.16
+     - 7.56
+   * - t_ov at the far end of every row, ns
+     - E
+     - 0.3 to 0.5
+     - 0.408 to 0.487
+     - 0.482 to 0.590 (missed, as at 64 bits)
+   * - Smallest bitline split at SAE, V
+     - E
+     - at least 0.2
+     - 1.838 to 1.840
+     - 1.652 to 1.653
+   * - Largest rise of a low latch node in a read, V
+     - E
+     - at most 0.3
+     - 0.124
+     - 0.115 to 0.116
+
+column_read16, the column slice alone with 16 cells, reads 16 of 16 at every corner and sample; its
+smallest split at SAE is 1.756, 1.595, 1.917, 1.591 and 1.924 V at tt, ss, ff, sf and fs, and its
+largest low-node rise 0.131, 0.108, 0.163, 0.123 and 0.142 V (E, same run). The sequencer at 16 rows
+passes its self-checking bench (85,348 checks, 0 failures) and reset test (1,933 samples, 0 unknown
+bits) in RTL, and the flow routes it with 553 cells in 11,614 um2 of core, no violation, setup slack
+795.05 / 798.15 ns and hold slack 0.739 / 0.095 ns at the slow and fast Liberty (same run).
+
 Area
 ----
 
@@ -792,6 +849,15 @@ clean clone on commit ae6b12b; the other rows' areas are unchanged since commit 
    * - Sequencer
      - 10,463 um2 core, 512 cells (``.ci/run`` on commit 7c95a54, with the vote read and repeated screen)
      - stock OpenROAD flow on sky130_fd_sc_hd, routed; a block of its own beside the macro
+   * - Array at 16 rows, dh_array128 with its dummy ring
+     - 17,709 um2 (131.4 x 134 um at the pitch)
+     - drawn, DRC and LVS clean (``.ci/run`` on commit ea90d63)
+   * - Macro at 16 rows, dh_macro128
+     - 30,208 um2 (150 x 201.39 um)
+     - drawn; DRC, LVS, extraction and LEF clean (same run); the plan's budget is 0.032 mm2
+   * - Sequencer at 16 rows
+     - 11,614 um2 core, 553 cells (same run)
+     - stock OpenROAD flow, routed
 
 Plots
 -----
@@ -831,6 +897,11 @@ outlined; the metal4 ground plane is hidden).
 The whole macro (scale bar 20 um): the array with its dummy ring, the column slices on its left edge,
 the row slices under it, the two skew drivers on the right edge of the lowest core row, and the straps
 to the bottom edge; the metal4 ground plane is hidden.
+
+.. image:: dh_macro128_layout.png
+
+dh_macro128 at the same scale: 16 row slices under the array, the same eight column slices, and the two
+skew drivers on lines twice as long.
 
 .. image:: dh_column_slice.png
 

@@ -369,3 +369,89 @@ an estimate.
        one cell value against the normal distribution, slow noise alone as drift, the vote as a binomial
        tail, misidentification against a direct sum, 400,000 seeded draws, the skew search). The poly
        resistor check stands: dh_bitcell holds none.
+
+The 128-bit macro and the time slot
+-----------------------------------
+
+The review of the drawn macro, the ID in use and the plan's Step 6 found R15 to R18 and S1 to S4. Figures
+come from ``.ci/run`` in a clean clone with an empty HOME on commit ea90d63 unless a row names another run.
+S1, S2 and S4 concern the slot generator and its model, which the next part of the work builds; their
+rows name the bench cases that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - ``.ci/run`` installed Python packages with the interpreter that PATH found first; the
+       distribution's python3 refuses such installs (externally managed environment).
+     - blocks CI and a new user
+     - ``make deps`` makes a virtual environment under ``build/venv`` with ``python3 -m venv`` and
+       installs ``requirements.txt`` into it; the Makefile puts its bin first on PATH, so every Python
+       step, the benches' ``python3`` included, runs in it. ``.ci/run`` installs Debian's python3-venv
+       where the venv module is missing and no longer calls pip itself.
+     - The clean-clone run on ea90d63 with an empty HOME and ``/usr/bin/python3`` (3.13) first on PATH:
+       the venv was made by that interpreter, 464 unit tests passed, and all three configurations
+       ended SIGNOFF PASS.
+   * - R16
+     - With another seed the population bench stopped at ss on one cell still undecided at 10 ns.
+     - blocks sign-off (seed-dependent)
+     - A case that leaves a cell undecided at 10 ns is rerun to 100 ns and then to the sequencer's 2 us
+       window before the read; the bench prints the slowest decision and the count still undecided,
+       and counts an undecided cell as a flip (and flagged, half a one) instead of stopping. The slow
+       cell at ss, 0 C is the latch's ordinary metastability near the trip point with both nodes
+       near 0.6 V (time constant 0.93 ns against 0.26 ns at tt); its drivers were normal, so neither
+       the cell nor its drivers were changed (design failures).
+     - ``population`` prints ``t_decide_max_ns`` and ``undecided`` at every corner: slowest decision
+       3.685 to 3.746 ns at tt, 3.232 to 3.778 at ss, 3.208 to 5.645 at ff, 3.949 to 4.907 at sf and
+       3.044 to 3.278 at fs, none undecided and no rerun needed in that run; seeds 1 and 3 to 6 at ss
+       decided by 7.08 ns (scratch runs). ``tests/test_decision.py``: a synthetic cell that decides
+       late, one that never decides (counted, not a crash), and the reruns' joining.
+   * - R17
+     - The datasheet stored the mask in the node's non-volatile memory; the node has none.
+     - docs
+     - The datasheet's mask procedure sends the tester's record (the vote-read ID and the mask) to the
+       system's database; the node keeps no mask, sends its raw vote-read ID, and the hub compares it
+       over the kept bits. The section on the ID in use says the same.
+     - Reading the datasheet's "Mask procedure" and "The ID in use".
+   * - R18
+     - The README's run-time section was a log of seven runs.
+     - docs
+     - The latest clean-clone run only, with its commit, wall and CPU time and the benches' spans.
+     - Reading the README's "Run times".
+   * - S1
+     - Loading the LFSR at each node's DONE lets nodes whose reads end in different frames share every
+       slot.
+     - blocks the slot's purpose
+     - The seed is captured into a register at DONE; the LFSR loads only on the hub's SYNC.
+     - Not built yet (pending list, slot_generator): the logic bench's case of two generators whose
+       reads end in different frames, then one SYNC, stepping in lockstep along the polynomial's
+       sequence.
+   * - S2
+     - Fixed 9-bit folds chosen by the hub: too few all-kept folds, and raw folds that change between
+       reads.
+     - blocks the slot's purpose
+     - Folds dropped; the slot hops (s from bits 0 to 8, 1 + d steps a FRAME with d from bits 9 to 16).
+     - Not built yet (pending list, slot_generator): the model's collisions against node count, fixed
+       and hopping, with the lost frames and the longest lost run, and its known-answer tests.
+   * - S3
+     - The 128-bit deck, column_read16, the 16-row flow and the 128-bit macro's DRC and LVS push CI over
+       its cap of 180 CPU-minutes.
+     - blocks CI
+     - The 128-bit deck runs at tt in CI, an ID read only; ``make macro128`` runs it at tt and sf with two
+       samples outside CI. signoff takes no single mismatch sample, so CI runs two (pending list,
+       macro128_samples). The macro deck's clock falls just before its rising edge and the population's
+       operating points go straight to gmin stepping (design failures).
+     - The clean-clone run: 192.2 CPU-minutes and 58.4 minutes (four decks at once), 197 and 37.0 on
+       a8aef1e (eight): over the cap and the aim, on the pending list (ci_cpu), with the benches' spans
+       in the README.
+   * - S4
+     - FOLD[3:0] named folds that exist only at 128 bits.
+     - blocks the 64-bit build
+     - Folds dropped (S2); the seed takes bits 0 to 16 at both row counts.
+     - Not built yet (pending list, slot_generator): the logic bench's capture cases at both row counts.

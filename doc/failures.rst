@@ -438,3 +438,23 @@ one's output waveforms exactly over 195 us of an ID and a mask read (a scratch d
 Two smaller slips on the way: Icarus refuses a string parameter whose default is a conditional
 expression, so the array model picks its default file in its initial block; and seed 1 of the 128-cell
 array file drew no marginal cell in row 15, which its generator refuses, so the file uses seed 2.
+
+CI over its CPU cap with the 128-bit rows
+-----------------------------------------
+
+With the 128-bit deck (two samples at tt), column_read16 and the 16-row flow, ``.ci/run`` in a clean clone
+took 197 CPU-minutes and 37.0 minutes of wall time on commit a8aef1e, against the cap of 180 (aim 150).
+The macro deck's rusage at tt (``signoff sim``, no mismatch, one run alone) gave 318 s, 25,270 Newton
+iterations at 12.6 ms, of which 74% loading the devices, and 6,208 accepted and 1,311 rejected points. The
+clock's falling edge in mid-cycle cost about 16 points a cycle to grow ngspice's step back; moved to 4 ns
+before the rising edge (the sequencer takes the rising edge only, and the benches sample sdo at the falling
+one), it left 5,719 points and 24,546 iterations; the energy moved from 1.612 to 1.614 pJ and every
+other figure by at most one unit of its last printed digit (the same run without mismatch). The population's chunks spent about a sixth of their iterations in operating points, most after a
+failed direct Newton iteration; ``noopiter`` gave 5% fewer iterations and identical held currents and
+latch voltages at every point. Eight copies of one population chunk at once took 47.6 s of CPU each
+against 36.2 s for four, so CI was run with signoff at four decks at once: 192.2 CPU-minutes and 58.4
+minutes on commit ea90d63, no better than the spread of about 10% between runs of the same decks here,
+and the four-deck limit was taken out again. ngspice's device bypass cut the macro deck's load time by
+about a tenth, but moved its idle current from 3.591 to 3.812 nA, so it is not used. The cap stays
+missed (pending list, ci_cpu); the 128-bit deck's second sample, which signoff requires, accounts for
+about 17.7 CPU-minutes of it.

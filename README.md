@@ -87,7 +87,10 @@ over the two samples; none is a row of the specification):
 | Peak supply current, mA | at most 20 | 10.4 | 7.0 | 13.5 | 7.7 | 13.2 | macro |
 
 t_ov leaves its window at ss and sf, there at every row, and at one crossing; it is on the pending
-list. The extracted trigger driver lengthened it by about 0.05 to 0.10 ns against the schematic driver
+list. The clean-clone run on commit ea90d63, after the 128-bit rows were added and the co-simulated
+clock's falling edge moved to just before its rising one, gave every row of these two tables as above
+within one unit of its last printed digit, except t_ov's ends, which moved by at most 0.006 ns (sf,
+0.525 to 0.594 ns), and the idle current at fs (0.0042 uA). The extracted trigger driver lengthened it by about 0.05 to 0.10 ns against the schematic driver
 (see the design failures). The idle current at ff was 29.9 uA before the drivers' standing-off PMOS were
 lengthened (first cut, commit 0265227).
 
@@ -147,6 +150,57 @@ The two planted cell faults fail `cell_offset` at every corner in that run: the 
 layouts pass DRC and LVS. The bitline swap, BL and BLB crossed inside the column amplifier in its
 schematic and its layout alike, fails `column_read` with 0 of 8 reads right at every corner and sample; applied
 to a copy of commit cfc8aed it passes DRC and LVS (`signoff run signoff/dhomark_macro.toml --only lvs,drc`).
+
+### The 128-bit macro
+
+The specification's later work needs 128 bits. `dh_macro128` is drawn from the same leaves at the same
+pitches by the same scripts with `--rows 16`: 16 logical rows of eight cells in 16 tiling columns, so
+each row line still carries eight cells (the trigger driver, the word-line driver and t_ov are
+unchanged) and each bitline carries 16; 16 row slices, the same eight column slices, and the two skew
+drivers on lines twice as long. `levels/make_levels.py --rows 16` writes its LVS reference and the decks'
+view (`dh_macro128_sim`, the line resistances at the new lengths) from one instance list, and the unit
+test of the two views covers both row counts. The sequencer takes the row count as a parameter (`ROWS`
+= 8 or 16). Figures from `.ci/run` in a clean clone with an empty HOME on commit ea90d63 unless named:
+
+| Figure | Value | Source |
+|---|---|---|
+| dh_array128 with its dummy ring | 17,709 um2 (131.4 x 134 um at the pitch) | signoff area_um2, DRC and LVS clean |
+| dh_macro128 | 30,208 um2 (150 x 201.39 um), budget 0.032 mm2 | drawn; DRC, LVS, extraction and LEF clean, 46 pins; `doc/dh_macro128_layout.png` |
+| ID read, bits shifted out equal to the cells (function128) | 128 of 128 in both samples at tt | macro128 deck, CI |
+| Energy per bit of the ID read (energy128) | 1.679 to 1.680 pJ at tt (limit 10) | macro128 deck, CI |
+| Sequencer at 16 rows: ID, mask, vote read, repeated screen | 133, 231, 408 and 1127 cycles | logic bench |
+| Logic bench at 16 rows | 85,348 checks, 0 failures; reset test 1,933 samples, 0 unknown bits | logic |
+| Flow at 16 rows | 553 cells, 11,614 um2 core, 0 route violations; setup slack 795.05 / 798.15 ns, hold slack 0.739 / 0.095 ns (slow / fast) | flow |
+
+The array is 16 + 2 tiling columns of 7.3 um by 8 + 2 tiling rows of 13.4 um; signoff's area counts the
+half rails past that frame. column_read16 (a project row of `signoff/dhomark_macro.toml`) reads the drawn
+column slice with 16 extracted cells on its bitlines, where column_read has eight (two samples each):
+
+| column_read16 | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Reads whose Q equals the cell | 16 of 16 | 16 of 16 | 16 of 16 | 16 of 16 | 16 of 16 |
+| Smallest bitline split at SAE, V | 1.756 | 1.595 | 1.917 | 1.591 | 1.924 |
+| Largest rise of a low latch node, V | 0.131 | 0.108 | 0.163 | 0.123 | 0.142 |
+
+Against column_read's eight cells in the same run (smallest split 1.719 / 1.568 / 1.873 / 1.562 / 1.881
+V, largest low-node rise 0.129 / 0.105 / 0.160 / 0.120 / 0.140 V), the sixteen cells leave the split 0.03
+to 0.04 V larger and the low node's rise within 0.003 V, far inside the plan's budgets of at least 0.2 V
+and at most 0.3 V; why the split grows with the bitline load was not traced.
+
+`make macro128` runs the 128-bit deck at tt and sf with two samples each, outside CI (commit 655686e, the
+same deck as ea90d63; 15.2 minutes on eight cores with four runs at once):
+
+| Corner, sample | Bits equal | Energy, pJ/bit | Peak, mA | t_ov, ns | Smallest split, V | Low node, V | ID (bit 0 last) |
+|---|---|---|---|---|---|---|---|
+| tt 1 | 128 | 1.680 | 10.15 | 0.408 to 0.477 | 1.838 | 0.124 | 0xe3d833b20d7066582d3663aedb780717 |
+| tt 2 | 128 | 1.679 | 10.16 | 0.428 to 0.487 | 1.840 | 0.124 | 0x4acfb265b9da6bb2a21e1fa520f0ffce |
+| sf 1 | 128 | 1.379 | 7.56 | 0.482 to 0.575 | 1.652 | 0.115 | 0xf19833b20d7066582d3e63aedbf80717 |
+| sf 2 | 128 | 1.378 | 7.56 | 0.508 to 0.590 | 1.653 | 0.116 | 0x4acf92e5b8da63b2a21e1fa420f0ffcc |
+
+No run failed. At sf t_ov leaves the plan's 0.3 to 0.5 ns window as in the 64-bit macro (pending list,
+t_ov_window). The sf IDs differ from the tt IDs of the same samples in the cells whose bit follows the
+corner, which the stability row counts. CI's two runs at tt print the same figures and IDs as the
+`make macro128` runs at tt.
 
 ### Crossings
 
@@ -256,32 +310,30 @@ they compare as two samples each.
 
 ### Run times
 
-The latest clean-clone `.ci/run` with an empty HOME, on commit fadb547 (the post scripts sharing one
-rawfile reader), took 24.1 minutes of wall time and 153.3 CPU-minutes on eight cores (user 148.6, sys
-4.7, from `time`), with every figure equal to the run on bfd6357 and all three configurations SIGNOFF
-PASS; its ngspice runs were slower than on bfd6357 for the same decks (a macro run 6.8 to 7.6 minutes, a
-vote run 3.9 to 4.0). On commit bfd6357 with the vote deck CI took 19.2
-minutes of wall time and 124.0 CPU-minutes on eight cores (user 119.5, sys 4.5, from `time`); all three
-configurations ended SIGNOFF PASS with the five planted faults caught, and every figure of the rows
-above came out as in the run on ae6b12b. In it the spec group of `dhomark` took 16.5 minutes, a macro
-run 5.1 to 6.0 minutes (ngspice's analysis time; cap 25) and a vote run 2.4 minutes (cap 15). A run on
-commit cb0839e, which changed a docstring and the docs after it, gave the same figures in 22.0 minutes
-and 142.9 CPU-minutes (user 138.4, sys 4.5), its ngspice runs slower on the same machine (a macro run
-6.4 to 7.0 minutes, a vote run 3.3 to 3.5). The run on commit 7c95a54, which added the vote read and the
-repeated screen to the sequencer, took 20.3 minutes and 125.3 CPU-minutes.
+The latest clean-clone `.ci/run` with an empty HOME and the distribution's python3 first on PATH, on
+commit ea90d63, took 58.4 minutes of wall time and 192.2 CPU-minutes on eight cores (user 186.5, sys
+5.7, from GNU time), all three configurations SIGNOFF PASS. In that commit signoff ran at most four decks
+at once; the Makefile has since gone back to signoff's default of one a core, with which commit a8aef1e
+took 37.0 minutes and 197 CPU-minutes (see the design failures: four at once saved no CPU time beyond the
+spread between runs). Both miss the cap of 180 CPU-minutes and the aim of 30 minutes, which stand on the
+pending list (ci_cpu). The spans of the run folders' file times, summed over each bench's runs:
 
-In the run on ae6b12b, on eight cores: macro 5.6 to 6.1 minutes a run (ngspice's analysis time; cap 25),
-population 3.1 to 4.9 (cap 15), offset 0.9 to 1.1 (cap 10), flow 1.8 (cap 10), logic under a second
-(cap 5), cell_offset 17 to 31 s (cap 2), column_read 12 to 27 s and row_read 6 to 11 s (cap 2 each);
-the figures other than the macro's are the spans of the run folders' file times. The spec group of `dhomark` took 18.1 minutes and its fault 2 s, the
-cell's configuration 2.0 minutes with its two faults, and the periphery's 2.3 minutes with the drawn
-macro's DRC, LVS, extraction and LEF and its fault. The whole `.ci/run` took 21.1 minutes of wall time
-and 127.2 CPU-minutes (user 122.5, sys 4.7, from `time`), against 35.8 minutes and 176 CPU-minutes on
-commit c6c0f97, before the periphery was drawn. The bitline fault no longer reruns the macro, and the
-macro and population decks factor with KLU, which ngspice did not use here without the option (a macro
-run at tt fell from 568 to 386 s outside CI, with the same figures). On two cores the CPU time alone
-would be about 64 minutes. Earlier runs: 21.9 minutes and 134.6 CPU-minutes on commit 5cd6861, 20.3
-and 124.1 on commit c6c1725.
+| Bench | Runs | CPU-minutes | Each run, minutes |
+|---|---|---|---|
+| macro | 10 | 63.5 | 5.9 to 6.6 |
+| population | 10 | 39.4 | 3.3 to 5.2 |
+| macro128 | 2 | 35.4 | 17.5 to 17.9 |
+| offset | 10 | 10.2 | 0.8 to 1.3 |
+| column_read16 | 10 | 9.1 | 0.7 to 1.1 |
+| vote | 2 | 6.6 | 3.2 to 3.4 |
+| column_read | 10 | 4.9 | 0.2 to 0.9 |
+| cell_offset | 10 | 3.5 | 0.3 to 0.5 |
+| flow (both builds) | 1 | 3.2 | 3.2 |
+| row_read | 10 | 1.2 | about 0.1 |
+
+The spec group of `dhomark` took 49.4 minutes of wall time, and the periphery's configuration 273 s of
+spec and 212 s of DRC, LVS and extraction for the leaves, both arrays and both macros. Earlier runs are in
+git.
 
 ## Use
 
@@ -298,7 +350,7 @@ Makefile and the benches runs in it. `make id`
 gives bit i of the ID as cell 8 x row + column, and bit 0 is the first bit out of SDO; the mask's bit c
 is column c of row 0. In a fresh clone with an empty HOME on commit fadb547 it took 7.1 minutes and ended with `tt_sample_1: ID 0x3aedb780717f8c53, row-0 mask 0x21` and `tt_sample_2: ID 0xfa520f0ffce4efe4, row-0 mask 0xa0`. `make check` is the test command that CI runs through `.ci/run`. Other
 targets: `make layout` (GDS into `build/gds/`), `make flow` (the sequencer through the stock OpenROAD
-flow into `build/flow/`), `make plots` (the datasheet's plots, from the last `make check`), `make
+flow into `build/flow/`), `make plots` (the datasheet's plots, from the last `make check`), `make macro128` (outside CI, the 128-bit deck at tt and sf, about 15 minutes on eight cores), `make
 crossings` (outside CI, about 10 minutes on eight cores) and `make macro-extracted` (outside CI, about
 14 minutes on four cores).
 
