@@ -77,7 +77,8 @@ plots: deps layout
 	cp build/lef/dh_macro_pins.rst build/lef/dh_macro128_pins.rst doc/
 	$(PYTHON) doc/plots.py build/signoff/dhomark/spec doc
 
-# The sequencer through the stock OpenROAD flow into build/flow, with its timing and routing figures.
+# dh_logic (the sequencer and the slot generator) through the stock OpenROAD flow into build/flow, with
+# its timing and routing figures.
 flow:
 	bash flow/run.sh build/flow
 	cat build/flow/flow_report.txt

@@ -8,13 +8,14 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # REPORT LAYOUT
 BUILDS = (8, 16)            # rows of dh_macro and dh_macro128
+SLOT_BITS = 9               # SLOT[8:0] of the slot generator
 SECTIONS = {
     "routing": ("route_violations",),
     "timing": ("constraint_warnings", "period_ns", "setup_slack_slow_ns", "hold_slack_slow_ns",
                "setup_slack_fast_ns", "hold_slack_fast_ns"),
-    "design": ("cells", "core_area_um2", "trig_ports", "wl_en_ports"),
+    "design": ("cells", "core_area_um2", "trig_ports", "wl_en_ports", "slot_ports"),
 }
-COUNTS = {"route_violations", "constraint_warnings", "cells", "trig_ports", "wl_en_ports"}
+COUNTS = {"route_violations", "constraint_warnings", "cells", "trig_ports", "wl_en_ports", "slot_ports"}
 BUILD_FIGURES = ("route_violations", "setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns",
                  "hold_slack_fast_ns", "cells", "core_area_um2")
 
@@ -95,6 +96,9 @@ def build_figures(values, rows):
     for bus in ("trig", "wl_en"):
         if values[f"{bus}_ports"] != rows:
             raise ReportError(f"the build of {rows} rows has {values[f'{bus}_ports']} {bus} ports")
+    # The top is dh_logic, so the slot generator's lines leave the block.
+    if values["slot_ports"] != SLOT_BITS:
+        raise ReportError(f"the build of {rows} rows has {values['slot_ports']} slot ports, {SLOT_BITS} due")
 
     return {
         "route_violations": values["route_violations"],

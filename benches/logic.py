@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 MODEL = "benches/logic/dh_array_model.sv"
-RTL = "rtl/dh_sequencer.sv"
+RTL = ("rtl/dh_sequencer.sv", "rtl/dh_slotgen.sv", "rtl/dh_logic.sv")
 CELLS = "tests/cases/logic_array.mem"
 NOISY = "tests/cases/logic_noisy.mem"
 CELLS128 = "tests/cases/logic_array128.mem"
@@ -51,6 +51,8 @@ def count_unknowns(lines, figures):
 TESTS = [
     Test("bench", "dh_sequencer_tb", "benches/logic/dh_sequencer_tb.sv",
          ["checks", "failures"], count_failures),
+    Test("slot", "dh_logic_tb", "benches/logic/dh_logic_tb.sv",
+         ["checks", "failures"], count_failures),
     Test("reset", "dh_sequencer_reset_tb", "benches/logic/dh_sequencer_reset_tb.sv",
          ["reset_samples", "reset_unknowns"], count_unknowns),
 ]
@@ -91,7 +93,7 @@ def check_log(text, test, rows=8):
 def compile_test(root, out, test, rows):
     vvp = out / f"{test.top}_rows{rows}.vvp"
     command = ["iverilog", "-g2012", "-s", test.top, "-P", f"{test.top}.ROWS={rows}", "-o", str(vvp),
-               str(root / MODEL), str(root / RTL), str(root / test.source)]
+               str(root / MODEL), *(str(root / name) for name in RTL), str(root / test.source)]
     result = subprocess.run(command, capture_output=True, text=True)
     (out / f"{test.top}_rows{rows}.compile.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -127,7 +129,8 @@ def show(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Sequencer testbench and reset test in Icarus at 8 and 16 rows.")
+    parser = argparse.ArgumentParser(description="Sequencer testbench, slot generator testbench and reset test "
+                                                 "in Icarus at 8 and 16 rows.")
     parser.add_argument("--root", default=".", help="project root")
     parser.add_argument("--cells", default=CELLS,
                         help=f"array file of 8 rows, three bits N L R a cell (default {CELLS})")
@@ -157,7 +160,13 @@ def main(argv=None):
             for test in TESTS:
                 text, found = run_test(root, out, test, rows, *files[rows])
                 show(text)
-                figures.setdefault(rows, {}).update(found)
+                print(f"{test.name} test at {rows} rows: "
+                      + ", ".join(f"{name} {value}" for name, value in found.items()))
+                # The sequencer's bench and the slot generator's each give checks and failures, and
+                # a build's figure is their sum.
+                build = figures.setdefault(rows, dict.fromkeys(FIGURES, 0))
+                for name, value in found.items():
+                    build[name] += value
     except BenchError as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1

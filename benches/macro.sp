@@ -13,7 +13,8 @@ Bvmon vmon 0 V=v(vdd_source)
 * START is taken at the first clock edge (1 us), and again 2 us after BUSY falls (70 us), which keeps the idle
 * stretch between the two reads as long as the idle current figure was measured on. VOTE rises at
 * t_vote, beyond the stop time, so both reads are a normal ID read and a single mask read.
-.param t_start1=0.5u t_start2=71.25u t_vote=1
+* SYNC comes at t_sync, beyond the stop time too: the slot generator is the 128-bit deck's.
+.param t_start1=0.5u t_start2=71.25u t_vote=1 t_sync=1
 .include $ROOT/benches/cosim/sequencer_io.spice
 
 * MACRO

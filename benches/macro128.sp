@@ -11,8 +11,11 @@ Bvmon vmon 0 V=v(vdd_source)
 
 * SEQUENCER
 * START is taken at the first clock edge (1 us); the ID read's 133 cycles end at 134 us. t_start2 and
-* t_vote lie beyond the stop time, so there is no second read and TEST and VOTE stay low.
-.param t_start1=0.5u t_start2=1 t_vote=1
+* t_vote lie beyond the stop time, so there is no second read and TEST and VOTE stay low. DONE rises
+* at 134 us and the slot generator's seed register takes the read's bits at the next edge, 135 us. The
+* radio's SYNC, high from 135.5 us, is taken at the edge at 136 us, and SLOT is read half a cycle later;
+* no FRAME is sent, since a hop of up to 256 cycles would double the deck.
+.param t_start1=0.5u t_start2=1 t_vote=1 t_sync=135.5u
 .include $ROOT/benches/cosim/sequencer_io16.spice
 
 * MACRO
@@ -29,6 +32,7 @@ XM vdd 0 trig0 trig1 trig2 trig3 trig4 trig5 trig6 trig7 trig8 trig9 trig10 trig
 shell mkdir -p build/cosim
 shell ln -sf $ROOT/build/cosim/dh_sequencer16.vvp build/cosim/dh_sequencer16.vvp
 save v(tmon) v(vmon) v(clk) v(sdo) v(sdo_valid) v(busy) v(test) i(vdd)
+save v(sync) v(slot_valid) v(slot_err) v(slot0) v(slot1) v(slot2) v(slot3) v(slot4) v(slot5) v(slot6) v(slot7) v(slot8)
 save v(trig0) v(trig1) v(trig2) v(trig3) v(trig4) v(trig5) v(trig6) v(trig7) v(trig8) v(trig9) v(trig10) v(trig11) v(trig12) v(trig13) v(trig14) v(trig15) v(skl_en) v(skr_en) v(blpre_n) v(sae)
 save v(wl_en0) v(wl_en1) v(wl_en2) v(wl_en3) v(wl_en4) v(wl_en5) v(wl_en6) v(wl_en7) v(wl_en8) v(wl_en9) v(wl_en10) v(wl_en11) v(wl_en12) v(wl_en13) v(wl_en14) v(wl_en15)
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
@@ -52,7 +56,7 @@ save v(xm.xarray.xr12c0.vl) v(xm.xarray.xr12c0.vr) v(xm.xarray.xr12c1.vl) v(xm.x
 save v(xm.xarray.xr13c0.vl) v(xm.xarray.xr13c0.vr) v(xm.xarray.xr13c1.vl) v(xm.xarray.xr13c1.vr) v(xm.xarray.xr13c2.vl) v(xm.xarray.xr13c2.vr) v(xm.xarray.xr13c3.vl) v(xm.xarray.xr13c3.vr) v(xm.xarray.xr13c4.vl) v(xm.xarray.xr13c4.vr) v(xm.xarray.xr13c5.vl) v(xm.xarray.xr13c5.vr) v(xm.xarray.xr13c6.vl) v(xm.xarray.xr13c6.vr) v(xm.xarray.xr13c7.vl) v(xm.xarray.xr13c7.vr)
 save v(xm.xarray.xr14c0.vl) v(xm.xarray.xr14c0.vr) v(xm.xarray.xr14c1.vl) v(xm.xarray.xr14c1.vr) v(xm.xarray.xr14c2.vl) v(xm.xarray.xr14c2.vr) v(xm.xarray.xr14c3.vl) v(xm.xarray.xr14c3.vr) v(xm.xarray.xr14c4.vl) v(xm.xarray.xr14c4.vr) v(xm.xarray.xr14c5.vl) v(xm.xarray.xr14c5.vr) v(xm.xarray.xr14c6.vl) v(xm.xarray.xr14c6.vr) v(xm.xarray.xr14c7.vl) v(xm.xarray.xr14c7.vr)
 save v(xm.xarray.xr15c0.vl) v(xm.xarray.xr15c0.vr) v(xm.xarray.xr15c1.vl) v(xm.xarray.xr15c1.vr) v(xm.xarray.xr15c2.vl) v(xm.xarray.xr15c2.vr) v(xm.xarray.xr15c3.vl) v(xm.xarray.xr15c3.vr) v(xm.xarray.xr15c4.vl) v(xm.xarray.xr15c4.vr) v(xm.xarray.xr15c5.vl) v(xm.xarray.xr15c5.vr) v(xm.xarray.xr15c6.vl) v(xm.xarray.xr15c6.vr) v(xm.xarray.xr15c7.vl) v(xm.xarray.xr15c7.vr)
-tran 20n 135u 0 1u
+tran 20n 137u 0 1u
 rusage all
 write macro128.raw all
 .endc

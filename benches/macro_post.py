@@ -1,9 +1,10 @@
 """Figures of one run of a macro deck.
 
-Usage: python3 benches/macro_post.py [--rows 16 --id-only --raw macro128.raw --tstop 136u] [--probes FILE]
+Usage: python3 benches/macro_post.py [--rows 16 --id-only --slot --raw macro128.raw --tstop 137u] [--probes FILE]
 
 The 64-bit deck (benches/macro.sp, the default) reads the ID and then the test mode on row 0; the 128-bit
-deck (benches/macro128.sp) reads the ID alone. The deck's probes are named as in dh_macro_sim
+deck (benches/macro128.sp) reads the ID alone and then sends the slot generator one SYNC (--slot), after
+which SLOT must hold bits 0 to 8 of the shifted ID, 0x1FF in place of zero. The deck's probes are named as in dh_macro_sim
 (xm.trign0_far, xm.xarray.xr0c0.vl, ...). A deck that simulates another view of the macro names them
 otherwise: --probes gives a JSON file whose "vectors" maps each such name to the vector that stands for it
 in that deck's rawfile (benches/macro_flat.py writes one for the flat extraction). Every other vector is the
@@ -32,6 +33,9 @@ READ_GUARD = 250e-9        # a quarter cycle around WL_EN, far beyond the word-l
 # clock's next breakpoint, up to half a cycle later, so the margin is a whole cycle.
 IDLE_MARGIN = 1e-6
 
+SLOT_BITS = 9
+SLOT_SETTLE = 500e-9       # SLOT is read half a cycle after the edge that takes SYNC
+
 
 def seconds(text):
     """A time with an optional SPICE suffix (93u, 136e-6)."""
@@ -44,6 +48,7 @@ def main():
     parser.add_argument("--probes", type=Path, help="JSON file that renames the macro's probes")
     parser.add_argument("--rows", type=int, choices=(8, 16), default=8, help="the macro's rows")
     parser.add_argument("--id-only", action="store_true", help="the deck reads the ID alone, no test mode")
+    parser.add_argument("--slot", action="store_true", help="the deck sends SYNC after the read; check SLOT")
     parser.add_argument("--raw", default="macro.raw", help="the deck's rawfile in its run folder")
     parser.add_argument("--tstop", type=seconds, default=93e-6, help="the deck's stop time")
     arguments = parser.parse_args()
@@ -157,6 +162,26 @@ def main():
     # ROW 0 AS THE SEQUENCER SAW IT
     capture = crossings(time, vector("v(trig0)"), threshold, rising=False)[0]
     latched_row0 = [int(level(time, vector(f"v(q{column})"), capture) > threshold) for column in range(COLUMNS)]
+
+    # SLOT AFTER ONE SYNC
+    # SLOT must hold the seed's s, bits 0 to 8 of the ID as shifted out (bit 0 its lowest), with the zero
+    # rule, SLOT_VALID high and SLOT_ERR low, half a cycle after the clock edge that took SYNC.
+    if arguments.slot:
+        sync_rise = crossings(time, vector("v(sync)"), threshold)
+        if sync_rise.size != 1 or sync_rise[0] <= busy_fall[0]:
+            raise SystemExit(f"SYNC rose {sync_rise.size} times, or before the read's end")
+        taken = crossings(time, vector("v(clk)"), threshold)
+        taken = taken[taken > sync_rise[0]]
+        if taken.size == 0 or taken[0] + SLOT_SETTLE > time[-1]:
+            raise SystemExit("no clock edge takes SYNC with time to read SLOT before the stop")
+        at = taken[0] + SLOT_SETTLE
+        slot = sum(int(level(time, vector(f"v(slot{b})"), at) > threshold) << b for b in range(SLOT_BITS))
+        seed = sum(int(identity[b]) << b for b in range(SLOT_BITS)) or (1 << SLOT_BITS) - 1
+        valid = level(time, vector("v(slot_valid)"), at) > threshold
+        error = level(time, vector("v(slot_err)"), at) > threshold
+        print(f"slot_matched = {int(slot == seed and valid and not error)}")
+        print(f"# SLOT 0x{slot:03x} against 0x{seed:03x} from the ID, SLOT_VALID {int(valid)}, SLOT_ERR {int(error)}, "
+              f"{at * 1e6:.3f} us")
 
     print(f"bits_matched = {int(np.sum(identity == expected))}")
     if not arguments.id_only:

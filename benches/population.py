@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from dhomark import counts, decision, model, noise, reliability, wiring
+from dhomark import counts, decision, model, noise, reliability, slot, wiring
 from dhomark.bench import MONITOR, Conditions, chunk_seed, held_difference, prepare, run_batch, seeded_header
 from dhomark.rawfile import read_plot
 from dhomark.searches import nominal_searches
@@ -30,6 +30,8 @@ LONG_TOLERANCES = "trtol=1 reltol=1e-4"
 TRIG_WIRE = f"{wiring.row_line().capacitance_ff:.2f}f"    # outside the cells, as in the macro
 SKEW_WIRE = f"{wiring.skew_line().capacitance_ff * SKEW_FANOUT / (wiring.ROWS * wiring.COLUMNS):.2f}f"
 HOLD = "0.1"
+SLOT_TABLE = "slot_collisions.csv"
+SLOT_SUMMARY = (2, 4, 8, 16, 26, 32, 48, 64)   # node counts of the table in the log
 
 
 def cases(conditions):
@@ -263,6 +265,60 @@ def print_use(parameters, parts):
           f"{(time.perf_counter() - started) * 1e3:.0f} ms")
 
 
+def print_slot(parameters, parts, folder):
+    """Figures of the 128-bit ID and its time slot; a figure of the model's chips or noise is an estimate."""
+    started = time.perf_counter()
+    vote = reliability.VOTE
+    population = reliability.Population(parameters, parts.fast, parts.slow)
+    uniqueness, voted, missed = slot.id128(population)
+    print(f"id128_uniqueness_estimate = {uniqueness:.4f}")
+    print(f"id128_kept_bits_estimate = {voted.kept_bits:.2f}")
+    print(f"id128_error_vote_estimate = {reliability.id_error(voted.error, voted.kept_bits):.3e}")
+    print(f"id128_misidentified_vote_estimate = {missed:.3e}")
+    print(f"# 128-bit ID: uniqueness over {model.CHIPS} noiseless model chips; vote read of {vote} with one screen, "
+          f"misidentified the union bound over {slot.NODES - 1} other nodes by the nearest Hamming distance over "
+          f"the {round(voted.kept_bits)} kept bits, ties counted as errors")
+
+    print(f"seed_bit_change_one_estimate = {population.change(1):.4f}")
+    print(f"seed_bit_change_vote_estimate = {population.change(vote):.4f}")
+    print(f"seed_change_one_estimate = {slot.seed_change(population, 1):.4f}")
+    print(f"seed_change_vote_estimate = {slot.seed_change(population, vote):.4f}")
+    print(f"# chance that one raw bit and that the {slot.SEED_BITS} raw seed bits (no mask) differ between two "
+          f"power-ups in the field, with one read and with the vote of {vote}; fast and slow noise fresh at each "
+          f"power-up (an upper bound), no supply or temperature drift")
+
+    rows = slot.table(parameters)
+    slot.write_table(Path(folder) / SLOT_TABLE, rows)
+    at = next(row for row in rows if row["nodes"] == slot.NODES)
+    print(f"fixed_collision_26 = {at['fixed_weighted']:.4f}")
+    print(f"fixed_collision_26_uniform = {at['fixed_uniform']:.4f}")
+    print(f"fixed_collision_26_estimate = {at['fixed_draw']:.4f}")
+    print(f"# fixed 9-bit slots, two of 26 nodes in one slot: Eq. 1 of the RO-PUF based PRBS paper (Section II-C) "
+          f"with 0x1FF at 2/512 (s = 0 loads it), the same on 511 equal states, and the share of the 26-chip "
+          f"systems of {slot.FIXED_CHIPS} model chips")
+    print(f"hop_loss_26 = {at['hop_loss']:.4f}")
+    print(f"hop_loss_26_estimate = {at['hop_loss_draw']:.4f}")
+    print(f"hop_longest_lost_run_26_estimate = {at['hop_longest_max_draw']}")
+    print(f"hop_longest_lost_run_26_mean_estimate = {at['hop_longest_mean_draw']:.2f}")
+    print(f"hop_lasting_26 = {at['hop_lasting']:.3e}")
+    print(f"hop_lasting_26_estimate = {at['hop_lasting_draw']:.3e}")
+    print(f"hop_every7_26 = {at['hop_seventh']:.4f}")
+    print(f"hop_every7_26_estimate = {at['hop_seventh_draw']:.4f}")
+    print(f"# hopping among 26 nodes, closed form beside the model chips: share of a node's frames lost; longest "
+          f"run of lost frames of any node, the longest and the mean over the {at['systems_followed']} systems "
+          f"followed over 511 frames (systems with a lasting collision left out); share of systems with a lasting "
+          f"collision (equal s and d; every 26-chip system of {slot.HOP_CHIPS} chips) and with a pair that meets "
+          f"every 7th frame ({at['systems_drawn']} systems)")
+    print(f"# collisions against node count, 2 to 64, in {SLOT_TABLE}; a few of them:")
+    print("# nodes  fixed  fixed_draw  hop_loss_draw  longest  lasting_draw  every7_draw")
+    for row in rows:
+        if row["nodes"] in SLOT_SUMMARY:
+            print(f"# {row['nodes']:5d}  {row['fixed_weighted']:.4f}  {row['fixed_draw']:.4f}  "
+                  f"{row['hop_loss_draw']:.4f}  {row['hop_longest_max_draw']:3d}  {row['hop_lasting_draw']:.3e}  "
+                  f"{row['hop_seventh_draw']:.4f}")
+    print(f"# slot figures: seeded draws of model chips, in {(time.perf_counter() - started) * 1e3:.0f} ms")
+
+
 def main():
     conditions = Conditions.from_environment()
     prepare(conditions.folder)
@@ -320,6 +376,7 @@ def main():
     print_model(nominal, parameters, figures.flagged_fraction, figures.flips, figures.missed, figures.flip_fraction,
                 decision_time)
     print_use(parameters, noise_parts)
+    print_slot(parameters, noise_parts, conditions.folder)
 
 
 if __name__ == "__main__":

@@ -17,7 +17,8 @@ Bvmon vmon 0 V=v(vdd_source)
 * stop time, so there is no second read and TEST stays low. VOTE rises at 0.4 us, before that edge.
 * Row 0's five generations end at the edge at 26 us, row 1's first trigger rises at 27 us and row 0's
 * majority is on sdo in the cycles that end at 27 to 34 us; the run stops at 34.5 us.
-.param t_start1=0.5u t_start2=1 t_vote=0.4u
+* SYNC comes at t_sync, beyond the stop time: the slot generator is the 128-bit deck's.
+.param t_start1=0.5u t_start2=1 t_vote=0.4u t_sync=1
 .include $ROOT/benches/cosim/sequencer_io.spice
 
 * MACRO

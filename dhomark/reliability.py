@@ -94,10 +94,11 @@ class Figures:
     error: float           # p: chance that a kept bit's field read differs from the tester's reference
     coverage: float        # share of differing field reads that fall on flagged cells
     ones: float            # share of ones among the kept bits' references
+    bits: int = CHIP_BITS  # bits of the ID
 
     @property
     def kept_bits(self):
-        return CHIP_BITS * (1 - self.flagged)
+        return self.bits * (1 - self.flagged)
 
 
 class Population:
@@ -141,8 +142,15 @@ class Population:
             self.cache[reads] = (one, zero, self.smooth(one), self.smooth(zero))
         return self.cache[reads]
 
-    def figures(self, reads=1, screens=1, parameters=None):
-        """Figures of one read mode and one screen; `parameters` may change the skews only."""
+    def change(self, reads=1):
+        """Chance that a cell's raw bit differs between two reads in a mode with independent slow draws,
+        sum_x w(x) 2 P1(x) P0(x), P1 and P0 averaged over the slow noise; no mask."""
+        _, _, field_one, field_zero = self.reads(reads)
+        return float(np.sum(self.weight * (field_one * field_zero * 2)))
+
+    def figures(self, reads=1, screens=1, parameters=None, bits=CHIP_BITS):
+        """Figures of one read mode and one screen of an ID of `bits` bits; `parameters` may change the
+        skews only."""
         parameters = parameters or self.parameters
         if (parameters.sigma, parameters.offset) != (self.parameters.sigma, self.parameters.offset):
             raise ValueError("only the skews may change on one population grid")
@@ -155,11 +163,11 @@ class Population:
         if kept_share <= 0:
             raise ValueError("the screen flags every cell, no bit is left after masking")
         kept_errors = float(np.sum(self.weight * (reference_one * field_zero + reference_zero * field_one)))
-        all_errors = float(np.sum(self.weight * (field_one * field_zero * 2)))
+        all_errors = self.change(reads)
         coverage = 1.0 - kept_errors / all_errors if all_errors > 0 else 1.0
         return Figures(flagged=1.0 - kept_share, error=kept_errors / kept_share,
                        coverage=min(1.0, max(0.0, coverage)),
-                       ones=float(np.sum(self.weight * reference_one)) / kept_share)
+                       ones=float(np.sum(self.weight * reference_one)) / kept_share, bits=bits)
 
 
 def id_error(error, kept_bits):

@@ -69,8 +69,9 @@ Summary
 Pins
 ----
 
-The macro is dh_macro (array, drivers, columns) with dh_sequencer in front of it. The pins that a
-system sees are the sequencer's and the supply.
+The macro is dh_macro (array, drivers, columns) with its logic in front of it: dh_logic, the sequencer
+(dh_sequencer) beside the time-slot generator (dh_slotgen). The pins that a system sees are the
+logic's and the supply.
 
 .. list-table::
    :header-rows: 1
@@ -107,6 +108,21 @@ system sees are the sequencer's and the supply.
    * - done
      - out
      - rises as busy falls and is held until the next accepted start
+   * - sync
+     - in
+     - from the node's radio, one clock wide: loads the slot generator from its seed (see "Time slot")
+   * - frame
+     - in
+     - from the node's radio, one clock wide: the slot hops to the next frame's slot
+   * - slot[8:0]
+     - out
+     - the node's time slot in the current frame, one of 511 non-zero states
+   * - slot_valid
+     - out
+     - high from the first SYNC with a seed present
+   * - slot_err
+     - out
+     - high after a SYNC without a seed or a dropped FRAME, until the next SYNC that loads
    * - VDD, VSS
      - supply
      - 1.62 to 1.98 V; the benches feed the sequencer's drivers from a separate supply at the same

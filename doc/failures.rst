@@ -458,3 +458,22 @@ and the four-deck limit was taken out again. ngspice's device bypass cut the mac
 about a tenth, but moved its idle current from 3.591 to 3.812 nA, so it is not used. The cap stays
 missed (pending list, ci_cpu); the 128-bit deck's second sample, which signoff requires, accounts for
 about 17.7 CPU-minutes of it.
+
+The lasting-collision share lost digits
+---------------------------------------
+
+The first cut of the slot model took each term C(c, k) w^k of the birthday sum from log-gamma. For the
+130,560 equal-weight keys of a 17-bit seed, the rounding of log-gamma near 1.4e6 (about 1e-10) moved the
+two-node share of a lasting collision to 7.65926e-6 against the exact 514 / (512^2 x 256) = 7.65920e-6,
+which the known-answer test caught. The terms are now a running product, and the two agree to 1e-9.
+
+The slot bench's cost
+---------------------
+
+The first cut of the slot generator's bench sent all 511 FRAMEs of the period case 257 clocks apart and
+checked its own sequence's period by rebuilding the bit sequence from the seed at every step. It took about
+6 s a build in Icarus against about 0.3 s for the sequencer's bench, and the logic bench's unit tests, which
+run the whole bench about a dozen times, took 194 s, where the whole unit suite had taken 16 s. With d = 0 a
+hop is one step, so the period case now sends its FRAMEs 8 clocks apart (every other hop keeps 257, the least
+the generator allows), and the period check builds the bit sequence once: about 1.3 s a build, the same
+checks of the RTL, and 45 s for the logic bench's unit tests.

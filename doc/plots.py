@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from dhomark import model  # noqa: E402
+from dhomark import model, slot  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 SAMPLES = (1, 2)
@@ -154,14 +154,55 @@ def id_use_plot(run, out):
     save(figure, out / "id_in_use.png", run)
 
 
+def slot_plot(run, out, corner="tt", sample=1):
+    path = run / "population" / f"{corner}_sample_{sample}" / "slot_collisions.csv"
+    if not path.exists():
+        raise SystemExit(f"missing {path}")
+    try:
+        data = slot.read_table(path)
+    except ValueError as error:
+        raise SystemExit(str(error))
+    nodes = data["nodes"]
+    figure, axes = plt.subplots(1, 2, figsize=SIZE)
+
+    # COLLISIONS THAT LAST
+    axes[0].plot(nodes, data["fixed_weighted"], color="C0", label="fixed, with the zero rule")
+    axes[0].plot(nodes, data["fixed_uniform"], color="0.2", linestyle="--", linewidth=0.8, label="fixed, Eq. 1")
+    axes[0].plot(nodes[::3], data["fixed_draw"][::3], "o", color="C0", markersize=3, label="fixed, model chips")
+    axes[0].plot(nodes, data["hop_lasting"], color="C1", label="hopping, closed form")
+    axes[0].plot(nodes[::3], data["hop_lasting_draw"][::3], "o", color="C1", markersize=3,
+                 label="hopping, model chips")
+    axes[0].axvline(slot.NODES, color="0.4", linestyle=":", linewidth=1)
+    axes[0].set_yscale("log")
+    axes[0].set_ylim(1e-6, 2)
+    axes[0].set_xlabel("nodes")
+    axes[0].set_ylabel("systems with a lasting collision")
+    axes[0].legend(fontsize=6, loc="lower right")
+
+    # FRAMES LOST
+    axes[1].plot(nodes, 100 * data["hop_loss"], color="C1", label="frames a node loses, closed form")
+    axes[1].plot(nodes[::3], 100 * data["hop_loss_draw"][::3], "o", color="C1", markersize=3,
+                 label="frames a node loses, model chips")
+    axes[1].plot(nodes, 100 * data["hop_seventh"], color="C2", label="systems with a pair every 7th frame")
+    axes[1].plot(nodes[::3], 100 * data["hop_seventh_draw"][::3], "o", color="C2", markersize=3,
+                 label="the same, model chips")
+    axes[1].axvline(slot.NODES, color="0.4", linestyle=":", linewidth=1)
+    axes[1].set_xlabel("nodes")
+    axes[1].set_ylabel("hopping, %")
+    axes[1].legend(fontsize=6, loc="upper left")
+    save(figure, out / "slot_collisions.png", path)
+
+
+PLOTS = {"population": population_plot, "skew": skew_plot, "energy": energy_plot, "id_use": id_use_plot,
+         "slot": slot_plot}
+
+
 def main():
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plots.py RUN_SPEC_FOLDER OUTPUT_FOLDER")
+    if len(sys.argv) < 3 or any(name not in PLOTS for name in sys.argv[3:]):
+        raise SystemExit(f"usage: plots.py RUN_SPEC_FOLDER OUTPUT_FOLDER [{' | '.join(PLOTS)} ...]")
     run, out = Path(sys.argv[1]), Path(sys.argv[2])
-    population_plot(run, out)
-    skew_plot(run, out)
-    energy_plot(run, out)
-    id_use_plot(run, out)
+    for name in sys.argv[3:] or PLOTS:
+        PLOTS[name](run, out)
 
 
 if __name__ == "__main__":

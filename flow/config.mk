@@ -1,10 +1,12 @@
-export DESIGN_NAME = dh_sequencer
+# The sequencer and the slot generator beside it
+export DESIGN_NAME = dh_logic
 export PLATFORM    = sky130hd
 
 # SOURCES
 # run.sh passes DESIGN_CONFIG as an absolute path, so the repository is found from it.
 DHOMARK_ROOT := $(abspath $(dir $(DESIGN_CONFIG))/..)
-export VERILOG_FILES = $(DHOMARK_ROOT)/rtl/dh_sequencer.sv
+export VERILOG_FILES = $(DHOMARK_ROOT)/rtl/dh_sequencer.sv $(DHOMARK_ROOT)/rtl/dh_slotgen.sv \
+                       $(DHOMARK_ROOT)/rtl/dh_logic.sv
 export SDC_FILE      = $(DHOMARK_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -99,15 +99,17 @@ set dbu [\$block getDbUnitsPerMicron]
 puts \$out "cells \$cells"
 puts \$out "core_area_um2 [expr {double([\$core dx]) * [\$core dy] / \$dbu / \$dbu}]"
 
-# The row lines of the routed block show that synthesis took the build's ROWS.
-set ports [dict create trig 0 wl_en 0]
+# The row lines of the routed block show that synthesis took the build's ROWS, and the nine slot
+# lines that the top is dh_logic, with the slot generator beside the sequencer.
+set ports [dict create trig 0 wl_en 0 slot 0]
 foreach bterm [\$block getBTerms] {
-  if {[regexp {^(trig|wl_en)\[[0-9]+\]\$} [\$bterm getName] -> bus]} {
+  if {[regexp {^(trig|wl_en|slot)\[[0-9]+\]\$} [\$bterm getName] -> bus]} {
     dict incr ports \$bus
   }
 }
 puts \$out "trig_ports [dict get \$ports trig]"
 puts \$out "wl_en_ports [dict get \$ports wl_en]"
+puts \$out "slot_ports [dict get \$ports slot]"
 close \$out
 EOF
 

@@ -6,7 +6,7 @@ SEQUENCER_COSIM_VVP := build/cosim/dh_sequencer.vvp
 SEQUENCER_COSIM_VVP16 := build/cosim/dh_sequencer16.vvp
 
 # The wrapper goes first so that its timescale also covers the sequencer.
-SEQUENCER_COSIM_SOURCES := benches/cosim/dh_sequencer_cosim.sv rtl/dh_sequencer.sv
+SEQUENCER_COSIM_SOURCES := benches/cosim/dh_sequencer_cosim.sv rtl/dh_logic.sv rtl/dh_sequencer.sv rtl/dh_slotgen.sv
 
 # The decks' fragments are generated and committed; the build fails on one that was edited by hand.
 .PHONY: cosim

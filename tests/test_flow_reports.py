@@ -22,6 +22,7 @@ cells 295
 core_area_um2 6422.4096
 trig_ports 8
 wl_en_ports 8
+slot_ports 9
 """
 
 ROWS16 = """build rows16
@@ -39,6 +40,7 @@ cells 402
 core_area_um2 8811.2500
 trig_ports 16
 wl_en_ports 16
+slot_ports 9
 """
 
 GOOD = ROWS8 + ROWS16
@@ -187,3 +189,19 @@ def test_build_without_its_row_count_fails(old, new):
     builds = flow.read_report(GOOD.replace(old, new))
     with pytest.raises(flow.ReportError, match="ports"):
         flow.figures(builds)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("wl_en_ports 8\nslot_ports 9", "wl_en_ports 8\nslot_ports 0"),
+    ("wl_en_ports 16\nslot_ports 9", "wl_en_ports 16\nslot_ports 8"),
+])
+def test_build_without_the_slot_generator_fails(old, new):
+    # A build whose top was the sequencer alone has no slot lines
+    builds = flow.read_report(GOOD.replace(old, new))
+    with pytest.raises(flow.ReportError, match="slot ports"):
+        flow.figures(builds)
+
+
+def test_missing_slot_port_count_fails():
+    with pytest.raises(flow.ReportError, match="slot_ports"):
+        flow.read_report(GOOD.replace("wl_en_ports 16\nslot_ports 9\n", "wl_en_ports 16\n"))

@@ -11,7 +11,7 @@ SPEC = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / 
 logic = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(logic)
 
-BENCH, RESET = logic.TESTS
+BENCH, SLOT, RESET = logic.TESTS
 
 GOOD_BENCH = """array model: 64 cells from array.mem, 3 marginal
 FAIL at 87.000 us: mask read, cycle 8: skl_en is 1, expected 0
@@ -20,6 +20,16 @@ ID read: 64 of 64 bits as expected, 2 failures so far
 checks = 12040
 failures = 2
 dh_sequencer_tb.sv:364: $finish called at 1200750000 (1ps)
+"""
+
+GOOD_SLOT = """array model: 64 cells from array.mem, 3 marginal, 0 noisy
+array model: 64 cells from array.mem, 3 marginal, 0 noisy
+reference: period 511 from each of 001, 1FF, 0B5 and 100, with all 511 non-zero states
+FAIL at 1068.000 us: node 0: SLOT 16a SLOT_VALID 1 SLOT_ERR 0, expected 16b 1 0
+cycle with d = 0: 511 FRAMEs
+checks = 586846
+failures = 1
+dh_logic_tb.sv:692: $finish called at 146392750000 (1ps)
 """
 
 GOOD_RESET = """array model: 64 cells from array.mem, 3 marginal, 0 noisy
@@ -65,6 +75,7 @@ def figure(out, name):
 
 def test_good_logs_parse():
     assert logic.check_log(GOOD_BENCH, BENCH) == {"checks": 12040, "failures": 2}
+    assert logic.check_log(GOOD_SLOT, SLOT) == {"checks": 586846, "failures": 1}
     assert logic.check_log(GOOD_RESET, RESET) == {"reset_samples": 214, "reset_unknowns": 23}
 
 
@@ -139,7 +150,8 @@ def test_clean_sequencer_passes_at_both_row_counts(tmp_path, capsys):
         assert f"{cells} cells from {tmp_path / 'array'}" in text
         assert f"{len(MARGINAL[rows])} marginal" in text
         assert f"mask read: {cells} of {cells} bits as expected" in text
-        assert f"unknown output bits before reset: {2 * rows + 8} of {2 * rows + 8}" in text
+        # The sequencer's outputs, then SLOT, SLOT_VALID and SLOT_ERR
+        assert f"unknown output bits before reset: {2 * rows + 19} of {2 * rows + 19}" in text
 
 
 @needs_icarus
@@ -263,3 +275,78 @@ def test_compile_error_at_one_row_count_fails(tmp_path, capsys):
     rtl.write_text(text)
     assert logic.main(["--root", str(copy), "--out", str(tmp_path / "run")]) == 1
     assert "iverilog failed on the bench test at 16 rows" in capsys.readouterr().err
+
+
+# SLOT GENERATOR
+
+def test_slot_test_is_listed_with_the_sequencer_figures():
+    assert SLOT.top == "dh_logic_tb"
+    assert SLOT.figures == ["checks", "failures"]
+    assert set(logic.FIGURES) == {name for test in logic.TESTS for name in test.figures}
+    assert "rtl/dh_slotgen.sv" in logic.RTL and "rtl/dh_logic.sv" in logic.RTL
+
+
+def test_slot_log_fail_lines_must_agree_with_the_count():
+    with pytest.raises(logic.BenchError):
+        logic.check_log(GOOD_SLOT.replace("failures = 1", "failures = 0"), SLOT)
+
+
+def test_slot_log_without_its_array_fails():
+    with pytest.raises(logic.BenchError, match="64 cells"):
+        logic.check_log(GOOD_SLOT.replace("64 cells", "128 cells"), SLOT)
+
+
+def test_figures(out, name, rows):
+    """Figures of one test and one build from the bench's line 'NAME test at ROWS rows: checks N, failures M'."""
+    line = re.search(rf"^{name} test at {rows} rows: (.*)$", out, re.MULTILINE).group(1)
+    return {key: int(value) for key, value in (part.split() for part in line.split(", "))}
+
+
+test_figures.__test__ = False
+
+
+@needs_icarus
+def test_slot_bench_adds_to_the_checks_at_both_row_counts(tmp_path, capsys):
+    assert logic.main(["--root", str(ROOT), "--out", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    for rows in logic.BUILDS:
+        bench = test_figures(out, "bench", rows)
+        slot = test_figures(out, "slot", rows)
+        assert slot["failures"] == 0
+        # Two nodes, two checks each in every cycle, over 60 hops of 257 clocks at least
+        assert slot["checks"] > 4 * 60 * 257
+        assert figure(out, f"checks_rows{rows}") == bench["checks"] + slot["checks"]
+        assert figure(out, f"failures_rows{rows}") == bench["failures"] + slot["failures"]
+    parts = builds(out)
+    for text in parts.values():
+        assert "reference: period 511 from each of 001, 1FF, 0B5 and 100" in text
+        assert "cycle with d = 0: 511 FRAMEs" in text
+
+
+@needs_icarus
+def test_slot_tap_fault_is_counted_at_both_row_counts(tmp_path, capsys):
+    copy = patched_copy(tmp_path, "slot_tap")
+    assert logic.main(["--root", str(copy), "--out", str(tmp_path / "run")]) == 0
+    out = capsys.readouterr().out
+    assert figure(out, "failures") > 0
+    for rows in logic.BUILDS:
+        # The fault is in the slot generator alone: the sequencer's bench still passes.
+        assert test_figures(out, "bench", rows)["failures"] == 0
+        assert test_figures(out, "slot", rows)["failures"] > 0
+        # The bench prints the first FAIL lines; the log holds them all.
+        log = (tmp_path / "run" / f"dh_logic_tb_rows{rows}.log").read_text()
+        assert re.search(r"^FAIL .*in step on the new seeds, frame", log, re.MULTILINE)
+        assert re.search(r"^FAIL .*hop with d = 0 and 255, node 1", log, re.MULTILINE)
+
+
+@needs_icarus
+def test_compile_error_in_the_slot_generator_fails(tmp_path, capsys):
+    copy = patched_copy(tmp_path, "vote_last")
+    rtl = copy / "rtl" / "dh_slotgen.sv"
+    text = rtl.read_text().replace("steps_left != 9'd0;", "steps_left != ;")
+    assert text != rtl.read_text()
+    rtl.write_text(text)
+    assert logic.main(["--root", str(copy), "--out", str(tmp_path / "run")]) == 1
+    # Every test compiles the whole RTL, so the first one stops.
+    err = capsys.readouterr().err
+    assert "iverilog failed on the bench test at 8 rows" in err and "dh_slotgen.sv" in err

@@ -9,6 +9,7 @@ BUILDS = {8: ("sequencer_io.spice", "build/cosim/dh_sequencer.vvp"),
 COLUMNS = 8
 NAMES_A_LINE = 8
 FLAGS = ("skl_en", "skr_en", "blpre_n", "sae", "sdo", "sdo_valid", "busy", "done")
+SLOT_BITS = 9
 
 SOURCES = """\
 * CLOCK AND CONTROL SOURCES
@@ -40,6 +41,14 @@ Rtest test_source test 1k
 * high. A deck whose reads are all ID or mask reads puts t_vote beyond its stop time.
 Vvote vote_source 0 PWL(0 {vlogic} 100n {vlogic} 102n 0 {t_vote} 0 {t_vote+2n} {vlogic})
 Rvote vote_source vote 1k
+
+* The radio's SYNC is a pulse one clock wide from t_sync, from the deck; a deck that sends none puts
+* t_sync beyond its stop time. FRAME stays low: a hop of up to 256 clocks is the logic bench's.
+Vsync sync_source 0 PWL(0 {vlogic} 100n {vlogic} 102n 0
++ {t_sync} 0 {t_sync+2n} {vlogic} {t_sync+1u} {vlogic} {t_sync+1u+2n} 0)
+Rsync sync_source sync 1k
+Vframe frame_source 0 PWL(0 {vlogic} 100n {vlogic} 102n 0)
+Rframe frame_source frame 1k
 """
 
 INPUT_BRIDGES = """\
@@ -71,7 +80,12 @@ def output_buses(rows):
 
 
 def input_buses():
-    return [["clk", "rst_n", "start", "test", "vote"], [f"q{c}" for c in range(COLUMNS - 1, -1, -1)]]
+    return [["clk", "rst_n", "start", "test", "vote", "sync", "frame"], [f"q{c}" for c in range(COLUMNS - 1, -1, -1)]]
+
+
+def slot_bus():
+    """The slot generator's outputs, the wrapper's fourth output port, highest bit first."""
+    return ["slot_valid", "slot_err"] + [f"slot{b}" for b in range(SLOT_BITS - 1, -1, -1)]
 
 
 def bracket(buses, suffix):
@@ -107,12 +121,17 @@ def text(rows):
     lines.append("")
 
     lines += SEQUENCER.splitlines()
-    lines += continued("Aseq ", bracket(ins, "d") + bracket(outs, "d"), " dh_seq_rtl")
+    # The outputs of all four of the wrapper's ports are one bracket list here: a third list would be
+    # taken for inout ports.
+    lines += continued("Aseq ", bracket(ins, "d") + bracket(outs + [slot_bus()], "d"), " dh_seq_rtl")
     lines.append(f'.model dh_seq_rtl d_cosim simulation="ivlng" sim_args=["{vvp}"]')
     lines.append("")
 
     lines += OUTPUT_BRIDGES.splitlines()
     lines += continued("Aseq_out ", bracket(outs, "d") + bracket(outs, "b"), " dh_seq_dac")
+    lines.append("")
+    lines.append("* The slot generator's outputs go to the bench alone, with no driver.")
+    lines += continued("Aslot_out ", bracket([slot_bus()], "d") + ["[" + " ".join(slot_bus()) + "]"], " dh_seq_dac")
     lines.append("")
 
     lines.append("* OUTPUT DRIVERS")

@@ -1,4 +1,4 @@
-// Reset test of dh_sequencer in Icarus.
+// Reset test of dh_logic, the sequencer and the slot generator beside it, in Icarus.
 
 `timescale 1ns / 1ps
 
@@ -9,18 +9,21 @@ module dh_sequencer_reset_tb #(
   localparam realtime PERIOD      = 1000.0;           // 1 MHz
   localparam int      READ_LIMIT  = 600 * ROWS / 8;   // cycles a read may take
   localparam int      TEST_LIMIT  = 1500 * ROWS / 8;  // cycles of the whole test
-  localparam int      OUTPUT_BITS = 2 * ROWS + 8;
+  localparam int      OUTPUT_BITS = 2 * ROWS + 8 + 11;   // the sequencer's, then SLOT, SLOT_VALID, SLOT_ERR
+  localparam int      SEED_BITS   = 17;
 
   // No signal here has an initial value. Each is unknown until the sequence below drives it.
-  logic            clk, rst_n, start, test, vote, clock_on;
+  logic            clk, rst_n, start, test, vote, sync, frame, clock_on;
   logic [7:0]      q;
   logic [ROWS-1:0] trig, wl_en;
   logic            skl_en, skr_en, blpre_n, sae, sdo, sdo_valid, busy, done;
+  logic [8:0]      slot;
+  logic            slot_valid, slot_err;
 
   int samples;
   int unknowns;
 
-  dh_sequencer #(.ROWS(ROWS)) sequencer (.*);
+  dh_logic #(.ROWS(ROWS)) logic_top (.*);
   dh_array_model #(.ROWS(ROWS)) array (.*);
 
   // CLOCK AND TIME LIMIT
@@ -44,7 +47,8 @@ module dh_sequencer_reset_tb #(
   function automatic int unknown_bits();
     logic [OUTPUT_BITS-1:0] outputs;
     int          count;
-    outputs = {trig, wl_en, skl_en, skr_en, blpre_n, sae, sdo, sdo_valid, busy, done};
+    outputs = {trig, wl_en, skl_en, skr_en, blpre_n, sae, sdo, sdo_valid, busy, done, slot, slot_valid,
+               slot_err};
     count   = 0;
     for (int i = 0; i < OUTPUT_BITS; i++)
       if ($isunknown(outputs[i]))
@@ -58,9 +62,9 @@ module dh_sequencer_reset_tb #(
     samples++;
     unknowns += count;
     if (count != 0)
-      $display("FAIL at %0.3f us, %s: %0d unknown output bits, trig %b wl_en %b skl_en %b skr_en %b blpre_n %b sae %b sdo %b sdo_valid %b busy %b done %b",
+      $display("FAIL at %0.3f us, %s: %0d unknown output bits, trig %b wl_en %b skl_en %b skr_en %b blpre_n %b sae %b sdo %b sdo_valid %b busy %b done %b slot %b slot_valid %b slot_err %b",
                $realtime / PERIOD, when, count, trig, wl_en, skl_en, skr_en, blpre_n, sae, sdo,
-               sdo_valid, busy, done);
+               sdo_valid, busy, done, slot, slot_valid, slot_err);
   endfunction
 
   // Mid-cycle samples until busy falls, then a few more
@@ -78,7 +82,15 @@ module dh_sequencer_reset_tb #(
     end
   endtask
 
-  // Start and rst_n change a quarter period after a rising edge
+  // Mid-cycle samples for a number of cycles
+  task automatic sample_cycles(string label, int cycles);
+    for (int n = 0; n < cycles; n++) begin
+      @(negedge clk);
+      sample($sformatf("%s, cycle %0d", label, n));
+    end
+  endtask
+
+  // Start, SYNC, FRAME and rst_n change a quarter period after a rising edge
   task automatic drive_point();
     @(posedge clk);
     #(PERIOD / 4);
@@ -104,7 +116,7 @@ module dh_sequencer_reset_tb #(
     sample("reset held, clock unknown");
 
     // RESET WITH THE CLOCK RUNNING
-    // start, test and vote are still unknown, and reset must win over them.
+    // start, test, vote, SYNC and FRAME are still unknown, and reset must win over them.
     clock_on = 1'b1;
     repeat (3) begin
       @(negedge clk);
@@ -114,6 +126,8 @@ module dh_sequencer_reset_tb #(
     start = 1'b0;
     test  = 1'b0;
     vote  = 1'b0;
+    sync  = 1'b0;
+    frame = 1'b0;
     drive_point();
     rst_n = 1'b1;
     repeat (8) begin
@@ -121,12 +135,39 @@ module dh_sequencer_reset_tb #(
       sample("after reset, idle");
     end
 
+    // SLOT GENERATOR BEFORE ANY SEED
+    drive_point();
+    sync = 1'b1;
+    drive_point();
+    sync = 1'b0;
+    sample_cycles("after SYNC before any seed", 3);
+    drive_point();
+    frame = 1'b1;
+    drive_point();
+    frame = 1'b0;
+    sample_cycles("after FRAME before any SYNC", 3);
+
     // READS AFTER RESET
+    // Cells 9 to 16 read ones, so that d = 255 and each FRAME takes 256 steps.
+    for (int i = 9; i < SEED_BITS; i++)
+      array.set_cell(i, 3'b111);
     drive_point();
     start = 1'b1;
     drive_point();
     start = 1'b0;
     sample_read("ID read");
+
+    // SLOT GENERATOR WITH A SEED
+    drive_point();
+    sync = 1'b1;
+    drive_point();
+    sync = 1'b0;
+    sample_cycles("after SYNC", 3);
+    drive_point();
+    frame = 1'b1;
+    drive_point();
+    frame = 1'b0;
+    sample_cycles("stepping after FRAME", 260);
 
     drive_point();
     start = 1'b1;
@@ -155,10 +196,14 @@ module dh_sequencer_reset_tb #(
     start = 1'b1;
     drive_point();
     start = 1'b0;
-    repeat (40) drive_point();
+    repeat (20) drive_point();
+    frame = 1'b1;
+    drive_point();
+    frame = 1'b0;
+    repeat (20) drive_point();
     rst_n = 1'b0;
     #1;
-    sample("reset asserted in a repeated screen");
+    sample("reset asserted in a repeated screen and in a FRAME's steps");
     drive_point();
     rst_n = 1'b1;
     repeat (4) begin

@@ -1,3 +1,13 @@
+# Logic
+
+Three modules, one a file:
+
+| Module | File | Holds |
+|---|---|---|
+| dh_sequencer | dh_sequencer.sv | the readout sequencer, described first below |
+| dh_slotgen | dh_slotgen.sv | the time-slot generator, a hopping PRBS9 seeded by the ID |
+| dh_logic | dh_logic.sv | the two side by side; the top of the flow |
+
 # Sequencer
 
 `dh_sequencer` runs the Dhomark macro from the 1 MHz bench clock, one step per clock cycle. It
@@ -150,3 +160,94 @@ and 70 x ROWS + 7.
 | Mask read | 1 | 0 | 2 | 119 | 231 |
 | Vote read | 0 | 1 | 5 | 208 | 408 |
 | Repeated screen | 1 | 1 | 10 | 567 | 1127 |
+
+# Slot generator
+
+`dh_slotgen` gives the node its TDMA time slot, after the architecture's "Step 6: 128 bits and the
+time slot". It takes bits 0 to 16 of each ID read as the sequencer shifts them out, keeps them as a
+seed, and on the radio's SYNC and FRAME pulses runs a PRBS9 (x^9 + x^5 + 1) that hops 1 + d states
+a frame. It has no ROWS parameter: bits 0 to 16 exist in both builds, so the seed is the same at 8
+and 16 rows.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 1 MHz bench clock |
+| rst_n | in | asynchronous reset, active low |
+| start, test | in | the tester's, as the sequencer takes them: a read is accepted when start is high and busy low at a rising edge, and test is sampled there |
+| busy, sdo, sdo_valid, done | in | the sequencer's outputs |
+| sync | in | one-clock pulse from the radio: load the LFSR from the seed |
+| frame | in | one-clock pulse from the radio: hop to the next slot |
+| slot[8:0] | out | the slot, a state of the PRBS9 cycle |
+| slot_valid | out | high from the first SYNC that found a seed until reset |
+| slot_err | out | high after a SYNC, FRAME or both that broke the rules below, until the next good SYNC |
+
+After reset every output is low, slot included; 0 is a value the LFSR never holds, so a slot of 0
+with slot_valid low is the reset state.
+
+## Seed
+
+- Capture. The edge that accepts a read clears a bit count, and each later edge with sdo_valid high
+  shifts sdo into a 17-bit register until 17 bits are in, so that bit 0 of the stream ends in bit 0.
+- Seed register. The first edge that sees done high after the read copies them: s = bits 0 to 8
+  (bit 0 is s[0]) and d = bits 9 to 16 (bit 9 is d[0]), and the seed is marked present. A read
+  accepted with test high (the mask read or the repeated screen) leaves the seed as it was; the ID
+  read and the vote read both seed, whatever vote was.
+- A new read changes the seed register only. SLOT, the LFSR and the step register keep running on
+  the seed of the last SYNC until the next one. A SYNC at the very edge where the seed register
+  changes (the first with done high) still loads the previous seed, so the radio's SYNC should come
+  at least two edges after done rises; the hub broadcasts it once every node has read its ID.
+
+## LFSR
+
+Fibonacci form, shifting toward the MSB: `state <= {state[7:0], state[8] ^ state[4]}`, taps 9 and 5
+of x^9 + x^5 + 1 at state[8] and state[4]. The new bits a(n) obey a(n) = a(n - 5) ^ a(n - 9), and
+the state runs through all 511 non-zero values before it repeats (the logic bench shows the period).
+The zero state is a fixed point, so s = 0x000 loads 0x1FF, which is therefore twice as likely a start
+as any other.
+
+## SYNC and FRAME
+
+Edge F is the rising edge that sees a FRAME, and d is the step register's value (d of the last SYNC).
+
+| Input at an edge | Condition | Change at that edge |
+|---|---|---|
+| SYNC | seed present | LFSR and slot take s (0x1FF for s = 0), the step register takes d, slot_valid rises, slot_err clears, steps in progress stop |
+| SYNC | no seed | slot_err rises, nothing else |
+| SYNC and FRAME | seed present | as SYNC, but slot_err rises: the FRAME is dropped and no steps follow |
+| FRAME | slot_valid high, not stepping | steps_left takes 1 + d |
+| FRAME | slot_valid low (no SYNC yet) | slot_err rises, FRAME dropped |
+| FRAME | stepping (edges F + 1 to F + 1 + d of an earlier FRAME) | slot_err rises, FRAME dropped, the steps in progress go on |
+
+The LFSR steps once at each of edges F + 1 to F + 1 + d, and slot takes the new state at edge
+F + 1 + d, so slot changes once, 1 + d clocks after the FRAME, and holds in between. After frame f
+since the SYNC, slot shows state p + f (1 + d) of the cycle, where p is the loaded state. The next
+FRAME is taken from edge F + 2 + d on; with d up to 255, FRAMEs must come at least 257 clocks apart.
+All nodes load on the same SYNC, so their slots differ by their seeds alone and they hop in step.
+
+## Registers
+
+| Register | Bits | Holds |
+|---|---|---|
+| captured | 17 | bits 0 to 16 of the read in progress |
+| bits_in | 5 | bits captured so far, 0 to 17 |
+| seed_due | 1 | the read in progress will seed at its done (test was low at its start) |
+| seed_s, seed_d | 9, 8 | the seed register |
+| seeded | 1 | a seed is present |
+| state | 9 | the LFSR |
+| step_d | 8 | d of the last SYNC |
+| steps_left | 9 | steps still to take for the FRAME in progress, 0 to 256 |
+| slot, slot_valid, slot_err | 9, 1, 1 | outputs |
+
+Every output comes straight from a flip-flop. The generator holds 78 flip-flops and no latch (Yosys
+`synth`).
+
+# Node logic
+
+`dh_logic #(ROWS)` instantiates `dh_sequencer #(ROWS)` and `dh_slotgen` side by side. Its ports are
+the sequencer's (same names, same behaviour) and sync, frame, slot[8:0], slot_valid and slot_err.
+The generator takes start and test from the tester inputs and busy, sdo, sdo_valid and done from the
+sequencer. dh_logic holds 157 flip-flops at 8 rows and 174 at 16 rows, and no latch (Yosys `synth`).
+It is the top of the flow (`flow/`), where sync and frame are timed as inputs from the radio on the
+bench clock and the slot outputs as outputs to it, with the tester's budgets.

@@ -1,11 +1,13 @@
 # Sequencer co-simulation
 
-The sequencer RTL runs inside ngspice through a d_cosim instance on Icarus Verilog. `make cosim`
-compiles the wrapper `dh_sequencer_cosim` and `rtl/dh_sequencer.sv` twice: into
+The node's logic, `dh_logic` (the sequencer beside the slot generator), runs inside ngspice through a
+d_cosim instance on Icarus Verilog. `make cosim` compiles the wrapper `dh_sequencer_cosim` with
+`rtl/dh_logic.sv`, `rtl/dh_sequencer.sv` and `rtl/dh_slotgen.sv` twice: into
 `build/cosim/dh_sequencer.vvp` with 8 rows for dh_macro, and into `build/cosim/dh_sequencer16.vvp`
 with 16 rows for dh_macro128 (`iverilog -P dh_sequencer_cosim.ROWS=16`). The wrapper packs the
-inputs into one 13-bit vector, and puts the outputs on three vectors: trig, wl_en (ROWS bits each)
-and the eight single outputs. The Icarus shim of d_cosim handles at most 32 bits a port. With one
+inputs into one 15-bit vector, and puts the outputs on four vectors: trig, wl_en (ROWS bits each),
+the eight single outputs of the sequencer, and the slot generator's eleven (SLOT_VALID, SLOT_ERR,
+SLOT[8:0]). The Icarus shim of d_cosim handles at most 32 bits a port. With one
 40-bit output vector at 16 rows every output stayed low, without a warning.
 
 `sequencer_io.spice` (8 rows) and `sequencer_io16.spice` (16 rows) contain the clock and control
@@ -18,7 +20,7 @@ includes one at top level after the kit's models and the standard cells:
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vlogic=1.8
-.param t_start1=0.5u t_start2=71.25u t_vote=1
+.param t_start1=0.5u t_start2=71.25u t_vote=1 t_sync=1
 Vvlogic vlogic 0 {vlogic}
 .include benches/cosim/sequencer_io.spice
 ```
@@ -32,12 +34,15 @@ Vvlogic vlogic 0 {vlogic}
 | start | from the fragment | 1 us pulses from t_start1 and t_start2 |
 | test | from the fragment | rises at t_start2 - 0.5 us and stays high |
 | vote | from the fragment | falls at 100 ns, rises at t_vote and stays high (beyond tstop in a deck of ID and mask reads) |
+| sync | from the fragment | falls at 100 ns, a 1 us pulse from t_sync (beyond tstop in a deck that sends none) |
+| frame | from the fragment | falls at 100 ns and stays low |
 | q0 to q7 | to the sequencer | column outputs of the macro, each loaded by a flip-flop D input |
 | trig0 to trig7, wl_en0 to wl_en7 (to trig15, wl_en15 at 16 rows) | to the macro | row controls |
 | skl_en, skr_en, blpre_n, sae | to the macro | skew, precharge and sense controls |
 | sdo, sdo_valid, busy, done | to the bench | serial output and flags |
+| slot0 to slot8, slot_valid, slot_err | to the bench | the slot generator's outputs, straight from the output bridge, with no driver |
 
-The rst_n, start, test and vote sources also go through 1 kohm. Each output is driven by a buf_2 supplied
+The rst_n, start, test, vote, sync and frame sources also go through 1 kohm. Each output is driven by a buf_2 supplied
 from the node vlogic.
 
 ## Use
