@@ -63,7 +63,8 @@ Summary
      - 0.135 uA
      - ff, 1.98 V, 70 C
    * - Area
-     - 0.0184 mm2 drawn macro (91.6 x 201.39 um), and the sequencer's 10,463 um2 core beside it
+     - 0.0184 mm2 drawn macro (91.6 x 201.39 um), and the logic's 18,831 um2 core (sequencer and slot
+       generator) beside it; 0.0302 mm2 for dh_macro128, with 20,430 um2 of logic
      - see Area
 
 Pins
@@ -483,6 +484,174 @@ eight cells latched the same state in all five and that the shifted majority equ
 both samples), and measures the supply energy of one row's 26 cycles. The figures are in the table of
 characteristics below.
 
+Time slot
+---------
+
+The nodes share one radio channel in time slots. The specification's later work seeds a PRBS9 time-slot
+generator with the ID, as in "Modified Ring-Oscillator Physical Unclonable Function (RO-PUF) based PRBS
+Generation as a Device Signature in Distributed Brain Implants" (Sections II-C, II-D, III-B). There a
+9-bit PUF value seeds the PRBS once and the node keeps its slot, so two of 26 nodes share a slot with
+about 50% probability (its Eq. 1; 47.6% on 511 states) and the collision lasts. dh_slotgen hops instead:
+each frame every node moves by its own step, so two nodes meet in about one frame in 511, and lastingly
+only when 17 ID bits are equal.
+
+How it works
+~~~~~~~~~~~~
+
+- Seed. As an ID read or a vote read shifts out (never the mask read or the repeated screen), the
+  generator captures bits 0 to 16: s = bits 0 to 8 and d = bits 9 to 16 (bit 0 and bit 9 the lowest).
+  At the first edge that sees done high they go into a seed register. The bits are the same at 8 and 16
+  rows. The node has no mask, so the seed is the raw read's and may change between power-ups (figures
+  below); the hub listens to every slot and knows a node by the ID in its packet, so that costs nothing.
+- SYNC, broadcast by the hub once every node has read its ID, loads the LFSR (x^9 + x^5 + 1, Fibonacci
+  form, new bit state[8] XOR state[4]) with s, 0x000 loading 0x1FF, loads the step register with d, puts
+  the state on slot and raises slot_valid. All nodes load on the same pulse, so their phases differ by
+  their seeds alone, however far apart their reads ended.
+- FRAME steps the LFSR 1 + d times, one step a clock; slot holds its old state until the steps are done
+  and then changes once. The slot of node i in frame f is state p_i + f (1 + d_i) of the 511-state cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Event (edge n is a rising clock edge)
+     - Response
+   * - done rises after edge n of an ID or vote read
+     - the seed register takes bits 0 to 16 at edge n + 1; a SYNC at edge n + 1 still loads the previous
+       seed, so the hub sends SYNC at edge n + 2 or later
+   * - sync high at edge n, with a seed present
+     - slot = s (0x1FF for s = 0), slot_valid high and slot_err low after edge n; any hop in progress ends
+   * - frame high at edge n, slot_valid high, no hop in progress
+     - slot changes once, after edge n + 1 + d (d = 0 to 255); frames must come at least 257 clocks
+       apart
+   * - sync before any seed
+     - slot_err rises; nothing else changes
+   * - frame before the first SYNC, during a hop, or with sync in the same clock
+     - the frame is dropped and slot_err rises; a hop in progress goes on
+   * - a new ID or vote read
+     - changes the seed register only; the LFSR takes it at the next SYNC
+   * - rst_n low
+     - seed cleared, slot_valid and slot_err low, slot 0 (a value the LFSR never holds)
+
+slot_err stays high until the next SYNC that loads. The hub listens to every slot of every frame and
+tells the nodes apart by the IDs in their packets; a node that lost a frame to a collision sends again in
+a later one, where it meets that node again only if their d differ by a multiple of 7 or 73 (below).
+
+When two nodes meet
+~~~~~~~~~~~~~~~~~~~
+
+Two nodes with different d meet when f (d_i - d_j) = p_j - p_i (mod 511), 511 = 7 x 73: once in 511
+frames when d_i - d_j shares no factor with 511; 7 times in 511 frames when it is a multiple of 7; every
+7th frame when it is 73, 146 or 219 and p_i = p_j (mod 73). Equal d with different s never meet; equal s
+and d always do. The average loss is the same as with fixed slots, 1 - (1 - 1/511)^(n - 1) of a node's
+frames among n nodes, but hopping spreads it over every node and frame instead of silencing a few nodes
+for good.
+
+The model (``dhomark/slot.py``) draws model chips' 128-bit IDs from each corner's parameters and takes
+their seeds; the population bench prints the figures at every corner, and the known-answer tests
+(``tests/test_slot.py``) hold the draws against the closed forms. At 26 nodes (population bench at tt,
+sample 1, ``.ci/run`` on commit b9173fd; the slot draws depend on the corner only through the ones
+fraction, and the other corners and samples print the same to the digits shown, but for the fixed-slot
+draw, 0.4681 to 0.4692):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - 26 nodes
+     - Fixed slots
+     - Hopping
+     - Src
+   * - Systems in which two nodes share a slot for good
+     - 0.4769 (Eq. 1 with 0x1FF at 2/512; 0.4688 from 1000 model chips)
+     - 2.49e-3 (closed form 2.486e-3)
+     - M
+   * - Share of a node's frames lost
+     - 4.8% on average, all of it in the colliding nodes
+     - 4.74% (closed form 4.78%), spread over every node
+     - M
+   * - Longest run of lost frames of any node, over 511 frames
+     - every frame, for the colliding nodes
+     - 4 (mean 2.71 over 100 systems)
+     - M
+   * - Systems with a pair that meets every 7th frame
+     - 
+     - 4.40% (closed form 4.39%)
+     - M
+
+The seed and the 128-bit ID at each corner (population bench, ``.ci/run`` on commit b9173fd, range over
+the two samples; model estimates, M). The seed's change counts the raw 17 bits, no mask, between two
+power-ups in the field, with the fast and the slow noise drawn afresh at each (an upper bound) and no
+supply or temperature drift. The ID's error and misidentification are those of the vote read with one
+screen over the kept bits, the hub comparing among 26 nodes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 14 13
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Seed changes between power-ups, one read
+     - 0.32 to 0.35
+     - 0.28 to 0.31
+     - 0.37 to 0.40
+     - 0.59 to 0.63
+     - 0.23 to 0.25
+   * - Seed changes between power-ups, vote read
+     - 0.20 to 0.22
+     - 0.18 to 0.19
+     - 0.23 to 0.26
+     - 0.41 to 0.44
+     - 0.14 to 0.16
+   * - One raw bit changes, vote read
+     - 0.013 to 0.015
+     - 0.011 to 0.013
+     - 0.015 to 0.017
+     - 0.030 to 0.034
+     - 0.009 to 0.010
+   * - 128-bit ID: uniqueness over 1000 model chips
+     - 0.4999
+     - 0.4999
+     - 0.4999
+     - 0.4999
+     - 0.4999
+   * - 128-bit ID: kept bits
+     - 105 to 107
+     - 107 to 109
+     - 103 to 105
+     - 106 to 108
+     - 104 to 106
+   * - 128-bit ID: error per vote read over the kept bits
+     - 4.1e-4 to 4.5e-4
+     - 1.3e-4 to 1.4e-4
+     - 1.2e-3 to 1.4e-3
+     - 0.36 to 0.40
+     - 1.6e-8 to 1.8e-8
+   * - 128-bit ID: misidentified among 26 nodes
+     - 6.5e-31 at most
+     - 1.6e-31 at most
+     - 2.8e-30 at most
+     - 3.1e-26 at most
+     - 1.2e-30 at most
+
+A seed that changes between power-ups moves the node to another path through the cycle, which is as
+likely to collide as any other; the hub finds the node by its ID in whatever slot it sends. The
+128-bit ID's error with one screen is high at sf, as the 64-bit ID's is ("The ID in use" gives the
+repeated screen, which lowers it there; the model was not run for it at 128 bits), and the hub's
+misidentification stays below 1e-25 at every corner.
+
+.. image:: slot_collisions.png
+
+Collisions against node count: the share of systems with a lasting collision, fixed slots (Eq. 1 with
+the zero rule and on 511 equal states, and the model chips) and hopping (left, log scale), and with
+hopping the share of a node's frames lost and of systems with a pair that meets every 7th frame (right);
+the dotted line is 26 nodes. From the population bench's table at tt (node counts 2 to 64), written by
+``make plots`` from a signoff run of the population bench at tt on the working tree of commit b9173fd.
+
 Characteristics
 ---------------
 
@@ -824,7 +993,10 @@ smallest split at SAE is 1.756, 1.595, 1.917, 1.591 and 1.924 V at tt, ss, ff, s
 largest low-node rise 0.131, 0.108, 0.163, 0.123 and 0.142 V (E, same run). The sequencer at 16 rows
 passes its self-checking bench (85,348 checks, 0 failures) and reset test (1,933 samples, 0 unknown
 bits) in RTL, and the flow routes it with 553 cells in 11,614 um2 of core, no violation, setup slack
-795.05 / 798.15 ns and hold slack 0.739 / 0.095 ns at the slow and fast Liberty (same run).
+795.05 / 798.15 ns and hold slack 0.739 / 0.095 ns at the slow and fast Liberty (same run). With the slot
+generator beside it (dh_logic, ``.ci/run`` on commit b9173fd) the 128-bit deck's SLOT after one SYNC equals
+bits 0 to 8 of the shifted ID in both samples at tt (slot128), and the flow routes dh_logic at 16 rows with
+900 cells in 20,430 um2, no violation, setup slack 794.66 / 798.00 ns and hold slack 0.716 / 0.095 ns.
 
 Area
 ----
@@ -873,6 +1045,12 @@ clean clone on commit ae6b12b; the other rows' areas are unchanged since commit 
      - drawn; DRC, LVS, extraction and LEF clean (same run); the plan's budget is 0.032 mm2
    * - Sequencer at 16 rows
      - 11,614 um2 core, 553 cells (same run)
+     - stock OpenROAD flow, routed
+   * - Logic, dh_logic (sequencer and slot generator), 8 rows
+     - 18,831 um2 core, 794 cells (``.ci/run`` on commit b9173fd)
+     - stock OpenROAD flow, routed; the core is sized from the synthesised area at 40% utilisation
+   * - Logic, dh_logic, 16 rows
+     - 20,430 um2 core, 900 cells (same run)
      - stock OpenROAD flow, routed
 
 Plots

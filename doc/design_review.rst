@@ -375,8 +375,8 @@ The 128-bit macro and the time slot
 
 The review of the drawn macro, the ID in use and the plan's Step 6 found R15 to R18 and S1 to S4. Figures
 come from ``.ci/run`` in a clean clone with an empty HOME on commit ea90d63 unless a row names another run.
-S1, S2 and S4 concern the slot generator and its model, which the next part of the work builds; their
-rows name the bench cases that will cover them.
+S1, S2 and S4 concern the slot generator and its model; their rows name the bench cases that cover
+them, from ``.ci/run`` on commit b9173fd.
 
 .. list-table::
    :header-rows: 1
@@ -429,16 +429,19 @@ rows name the bench cases that will cover them.
        slot.
      - blocks the slot's purpose
      - The seed is captured into a register at DONE; the LFSR loads only on the hub's SYNC.
-     - Not built yet (pending list, slot_generator): the logic bench's case of two generators whose
-       reads end in different frames, then one SYNC, stepping in lockstep along the polynomial's
-       sequence.
+     - The logic bench's slot bench (``benches/logic/dh_logic_tb.sv``) at both row counts: two nodes
+       whose reads end in different frames, then one SYNC, step in lockstep, each along the
+       polynomial's sequence from its own seed, checked every cycle against the bench's own sequence;
+       a read while hopping changes only the seed register. The x^4 tap fault fails it.
    * - S2
      - Fixed 9-bit folds chosen by the hub: too few all-kept folds, and raw folds that change between
        reads.
      - blocks the slot's purpose
      - Folds dropped; the slot hops (s from bits 0 to 8, 1 + d steps a FRAME with d from bits 9 to 16).
-     - Not built yet (pending list, slot_generator): the model's collisions against node count, fixed
-       and hopping, with the lost frames and the longest lost run, and its known-answer tests.
+     - The population bench's slot figures at every corner (``dhomark/slot.py``): collisions against
+       node count, fixed and hopping, the frames lost, the longest lost run and the pairs that meet
+       every 7th frame, with the known-answer tests in ``tests/test_slot.py`` (draws against the closed
+       forms) and the datasheet's "Time slot".
    * - S3
      - The 128-bit deck, column_read16, the 16-row flow and the 128-bit macro's DRC and LVS push CI over
        its cap of 180 CPU-minutes.
@@ -448,10 +451,11 @@ rows name the bench cases that will cover them.
        macro128_samples). The macro deck's clock falls just before its rising edge and the population's
        operating points go straight to gmin stepping (design failures).
      - The clean-clone run: 192.2 CPU-minutes and 58.4 minutes (four decks at once), 197 and 37.0 on
-       a8aef1e (eight): over the cap and the aim, on the pending list (ci_cpu), with the benches' spans
-       in the README.
+       a8aef1e (eight), 193.9 and 36.8 on b9173fd with the slot generator: over the cap and the aim, on
+       the pending list (ci_cpu), with the benches' spans in the README.
    * - S4
      - FOLD[3:0] named folds that exist only at 128 bits.
      - blocks the 64-bit build
      - Folds dropped (S2); the seed takes bits 0 to 16 at both row counts.
-     - Not built yet (pending list, slot_generator): the logic bench's capture cases at both row counts.
+     - The slot bench's capture cases at both row counts: the seed equals bits 0 to 16 that the bench
+       collects from sdo in an ID and a vote read, and a mask read leaves it unchanged.

@@ -9,6 +9,8 @@ precharge, so the race starts from DC branch currents. A long-channel skew devic
 either branch. A second generation with the skew on the other side exposes the cells whose mismatch is
 smaller than the skew, and the production tester masks those. The macro runs from 1.62 to 1.98 V and 0 to
 70 C with a 1 MHz clock, and a SystemVerilog sequencer reads the array row by row onto one serial output.
+A 128-bit variant, dh_macro128, is drawn from the same leaves with 16 rows, and its ID seeds a hopping
+PRBS9 time-slot generator beside the sequencer (see "The 128-bit macro" and "The time slot" below).
 
 The macro as drawn (`layout/dh_macro.py`, plot `doc/dh_macro_layout.png`), with the sequencer, a block of
 its own that the stock flow routes, beside it:
@@ -170,7 +172,7 @@ test of the two views covers both row counts. The sequencer takes the row count 
 | Energy per bit of the ID read (energy128) | 1.679 to 1.680 pJ at tt (limit 10) | macro128 deck, CI |
 | Sequencer at 16 rows: ID, mask, vote read, repeated screen | 133, 231, 408 and 1127 cycles | logic bench |
 | Logic bench at 16 rows | 85,348 checks, 0 failures; reset test 1,933 samples, 0 unknown bits | logic |
-| Flow at 16 rows | 553 cells, 11,614 um2 core, 0 route violations; setup slack 795.05 / 798.15 ns, hold slack 0.739 / 0.095 ns (slow / fast) | flow |
+| Flow at 16 rows, the sequencer alone | 553 cells, 11,614 um2 core, 0 route violations; setup slack 795.05 / 798.15 ns, hold slack 0.739 / 0.095 ns (slow / fast) | flow; with the slot generator see below |
 
 The array is 16 + 2 tiling columns of 7.3 um by 8 + 2 tiling rows of 13.4 um; signoff's area counts the
 half rails past that frame. column_read16 (a project row of `signoff/dhomark_macro.toml`) reads the drawn
@@ -247,6 +249,44 @@ Icarus reset test, which drives vote too, 0 unknown output bits in 997 samples. 
 with a worst slack of 0.734 ns at the slow Liberty and 0.095 ns at the fast one, both hold, with a 5%
 derate and 0.2 ns of clock uncertainty (setup slack 795.0 and 798.1 ns). The same-skew fault and the
 vote_last fault (the majority taken as the last read) fail the testbench, the latter with 29 failures.
+Since the slot generator the flow's top is `dh_logic` (the sequencer and `dh_slotgen`), at both row counts
+(time slot below).
+
+### The time slot
+
+The specification's later work seeds a PRBS9 (x^9 + x^5 + 1) time-slot generator with the 128-bit ID.
+`rtl/dh_slotgen.sv` captures bits 0 to 16 of an ID or vote read (s = bits 0 to 8, d = bits 9 to 16) into a
+seed register at DONE; the hub's SYNC loads the LFSR with s (0x1FF for s = 0) and each FRAME steps it 1 + d
+times, so two nodes meet in about one frame in 511 and lastingly only when all 17 bits are equal, where the
+reference's fixed 9-bit slots ("Modified Ring-Oscillator Physical Unclonable Function (RO-PUF) based PRBS
+Generation as a Device Signature in Distributed Brain Implants", Eq. 1) let two of 26 nodes share a slot
+for good in 47.6% of systems. `rtl/dh_logic.sv` puts it beside the sequencer. Figures from `.ci/run` in a
+clean clone with an empty HOME on commit b9173fd (all three configurations SIGNOFF PASS):
+
+| Figure | Value | Source |
+|---|---|---|
+| Logic bench, both row counts (sequencer bench and slot bench) | 287,116 checks, 0 failures (118,854 at 8 rows, 168,262 at 16) | RTL, logic |
+| Reset test, both row counts | 3,468 samples, 0 unknown output bits | RTL, logic |
+| Fault: the LFSR's tap at x^4 | fails the logic bench with 58,454 failures | RTL, signoff faults |
+| Flow, dh_logic at 8 rows | 794 cells, 18,831 um2 core, 0 route violations; setup slack 794.77 / 798.07 ns, hold 0.683 / 0.097 ns (slow / fast) | flow |
+| Flow, dh_logic at 16 rows | 900 cells, 20,430 um2 core, 0 route violations; setup slack 794.66 / 798.00 ns, hold 0.716 / 0.095 ns | flow |
+| 128-bit deck: SLOT after one SYNC equals bits 0 to 8 of the shifted ID (slot128) | 1 in both samples at tt (0x117 and 0x1ce) | extracted leaves, co-simulated logic |
+| Two of 26 nodes share a slot for good, fixed slots | 0.4769 (Eq. 1 with 0x1FF at 2/512), 0.4688 from 1000 model chips | model |
+| The same, hopping | 2.49e-3 (closed form 2.486e-3) | model |
+| Share of a node's frames lost among 26, hopping | 4.74% (closed form 4.78%), spread over every node; longest lost run 4 frames | model |
+| 26-node systems with a pair that meets every 7th frame | 4.40% (closed form 4.39%) | model |
+| Seed changes between two power-ups, vote read (raw 17 bits) | 0.20 to 0.22 at tt, 0.14 to 0.44 over the five corners (0.41 to 0.44 at sf) | model, an upper bound |
+| 128-bit ID: uniqueness; misidentified among 26 nodes (vote read) | 0.4999; below 3.2e-26 at every corner | model |
+
+The bench cases: the LFSR against the polynomial's sequence from known seeds (all 511 states once round the
+cycle), the capture from the shifted ID in the normal and vote reads and its absence in the mask read, the
+zero rule, hops for d = 0, 1 and 255, SYNC and FRAME in every bad order (each raises SLOT_ERR and changes
+nothing), and two nodes whose reads end in different frames stepping in lockstep after one SYNC (the
+review's S1). The flow's count grows from 512 cells (the sequencer alone, commit ea90d63) to 794 at 8
+rows, and the core with it, since the flow sizes the core from the synthesised area at 40% utilisation. The model figures are printed by the population bench at every corner
+(`dhomark/slot.py`, known-answer tests in `tests/test_slot.py`); the collision table against node count, 2
+to 64, and its plot `doc/slot_collisions.png` are in the datasheet's "Time slot". The 128-bit deck sends no
+FRAME, since a hop of up to 256 cycles would double its cost; the hops are the logic bench's.
 
 ### The ID in use
 
@@ -311,29 +351,28 @@ they compare as two samples each.
 ### Run times
 
 The latest clean-clone `.ci/run` with an empty HOME and the distribution's python3 first on PATH, on
-commit ea90d63, took 58.4 minutes of wall time and 192.2 CPU-minutes on eight cores (user 186.5, sys
-5.7, from GNU time), all three configurations SIGNOFF PASS. In that commit signoff ran at most four decks
-at once; the Makefile has since gone back to signoff's default of one a core, with which commit a8aef1e
-took 37.0 minutes and 197 CPU-minutes (see the design failures: four at once saved no CPU time beyond the
-spread between runs). Both miss the cap of 180 CPU-minutes and the aim of 30 minutes, which stand on the
-pending list (ci_cpu). The spans of the run folders' file times, summed over each bench's runs:
+commit b9173fd, took 36.8 minutes of wall time and 193.9 CPU-minutes on eight cores (user 188.6, sys 5.3,
+from GNU time), all three configurations SIGNOFF PASS. Both miss the cap of 180 CPU-minutes and the aim of
+30 minutes, which stand on the pending list (ci_cpu). The spans of the run folders' file times, summed over
+each bench's runs:
 
 | Bench | Runs | CPU-minutes | Each run, minutes |
 |---|---|---|---|
-| macro | 10 | 63.5 | 5.9 to 6.6 |
-| population | 10 | 39.4 | 3.3 to 5.2 |
-| macro128 | 2 | 35.4 | 17.5 to 17.9 |
-| offset | 10 | 10.2 | 0.8 to 1.3 |
-| column_read16 | 10 | 9.1 | 0.7 to 1.1 |
-| vote | 2 | 6.6 | 3.2 to 3.4 |
-| column_read | 10 | 4.9 | 0.2 to 0.9 |
-| cell_offset | 10 | 3.5 | 0.3 to 0.5 |
-| flow (both builds) | 1 | 3.2 | 3.2 |
-| row_read | 10 | 1.2 | about 0.1 |
+| macro | 10 | 69.5 | 6.5 to 7.7 |
+| population | 10 | 40.7 | 3.5 to 5.3 |
+| macro128 | 2 | 34.5 | 17.2 to 17.3 |
+| offset | 10 | 9.0 | 0.8 to 1.0 |
+| vote | 2 | 8.5 | 4.2 to 4.3 |
+| column_read16 | 10 | 8.1 | 0.7 to 1.1 |
+| flow (both builds) | 1 | 4.4 | 4.4 |
+| column_read | 10 | 3.5 | 0.2 to 0.5 |
+| cell_offset | 10 | 2.9 | 0.2 to 0.4 |
+| row_read | 10 | 1.2 | 0.1 to 0.2 |
+| logic (both builds) | 1 | 0.1 | 0.1 |
 
-The spec group of `dhomark` took 49.4 minutes of wall time, and the periphery's configuration 273 s of
-spec and 212 s of DRC, LVS and extraction for the leaves, both arrays and both macros. Earlier runs are in
-git.
+The spec group of `dhomark` took 31.2 minutes of wall time and its three faults 7 s; the periphery's
+configuration took 133 s of spec and 147 s of DRC, LVS and extraction for the leaves, both arrays and both
+macros. Earlier runs are in git.
 
 ## Use
 
