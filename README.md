@@ -200,7 +200,9 @@ same deck as ea90d63; 15.2 minutes on eight cores with four runs at once):
 | sf 2 | 128 | 1.378 | 7.56 | 0.508 to 0.590 | 1.653 | 0.116 | 0x4acf92e5b8da63b2a21e1fa420f0ffcc |
 
 No run failed. At sf t_ov leaves the plan's 0.3 to 0.5 ns window as in the 64-bit macro (pending list,
-t_ov_window). The sf IDs differ from the tt IDs of the same samples in the cells whose bit follows the
+t_ov_window). `make macro128` again on commit 6635163, whose deck sends the slot generator one SYNC after
+the read, gave the same figures and IDs in all four runs and SLOT equal to bits 0 to 8 of the shifted ID
+in each (slot_matched 1 at tt and sf; 15.2 minutes). The sf IDs differ from the tt IDs of the same samples in the cells whose bit follows the
 corner, which the stability row counts. CI's two runs at tt print the same figures and IDs as the
 `make macro128` runs at tt.
 
