@@ -21,6 +21,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from dhomark.rawfile import run_plot
+from dhomark.slot import S_BITS, load, seed_fields
 from dhomark.readout import (charge, crossings, edge_delays, idle_current, last_crossing, latched_bits, level,
                              lowest_high, low_node_peak, pulse, shifted_bits, single_crossing, split_at, word)
 
@@ -33,7 +34,6 @@ READ_GUARD = 250e-9        # a quarter cycle around WL_EN, far beyond the word-l
 # clock's next breakpoint, up to half a cycle later, so the margin is a whole cycle.
 IDLE_MARGIN = 1e-6
 
-SLOT_BITS = 9
 SLOT_SETTLE = 500e-9       # SLOT is read half a cycle after the edge that takes SYNC
 
 
@@ -175,8 +175,8 @@ def main():
         if taken.size == 0 or taken[0] + SLOT_SETTLE > time[-1]:
             raise SystemExit("no clock edge takes SYNC with time to read SLOT before the stop")
         at = taken[0] + SLOT_SETTLE
-        slot = sum(int(level(time, vector(f"v(slot{b})"), at) > threshold) << b for b in range(SLOT_BITS))
-        seed = sum(int(identity[b]) << b for b in range(SLOT_BITS)) or (1 << SLOT_BITS) - 1
+        slot = sum(int(level(time, vector(f"v(slot{b})"), at) > threshold) << b for b in range(S_BITS))
+        seed = int(load(seed_fields(identity)[0]))
         valid = level(time, vector("v(slot_valid)"), at) > threshold
         error = level(time, vector("v(slot_err)"), at) > threshold
         print(f"slot_matched = {int(slot == seed and valid and not error)}")

@@ -207,7 +207,10 @@ def print_model(nominal, parameters, flagged, flips, missed, flip_fraction, deci
 
 
 def print_use(parameters, parts):
-    """Figures of the ID in use, from the noise split at the read spacing; every one is an estimate."""
+    """Figures of the ID in use, from the noise split at the read spacing; every one is an estimate.
+
+    Returns the Population on which they were integrated, for the slot's figures.
+    """
     started = time.perf_counter()
     vote = reliability.VOTE
     slow_share = parts.slow ** 2 / parts.total ** 2
@@ -263,13 +266,15 @@ def print_use(parameters, parts):
               f"{reliability.TARGET_ID_ERROR:g} per ID read, and the repeated screen's flagged fraction there")
     print(f"# figures of the ID in use: numerical integration, no draws, in "
           f"{(time.perf_counter() - started) * 1e3:.0f} ms")
+    return population
 
 
-def print_slot(parameters, parts, folder):
-    """Figures of the 128-bit ID and its time slot; a figure of the model's chips or noise is an estimate."""
+def print_slot(population, folder):
+    """Figures of the 128-bit ID and its time slot, on the ID in use's Population; a figure of the model's
+    chips or noise is an estimate."""
     started = time.perf_counter()
     vote = reliability.VOTE
-    population = reliability.Population(parameters, parts.fast, parts.slow)
+    parameters = population.parameters
     uniqueness, voted, missed = slot.id128(population)
     print(f"id128_uniqueness_estimate = {uniqueness:.4f}")
     print(f"id128_kept_bits_estimate = {voted.kept_bits:.2f}")
@@ -375,8 +380,8 @@ def main():
               f"the earlier record")
     print_model(nominal, parameters, figures.flagged_fraction, figures.flips, figures.missed, figures.flip_fraction,
                 decision_time)
-    print_use(parameters, noise_parts)
-    print_slot(parameters, noise_parts, conditions.folder)
+    population = print_use(parameters, noise_parts)
+    print_slot(population, conditions.folder)
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ from . import model, reliability
 # PRBS9 AND THE SEED
 ORDER = 9
 PERIOD = 2 ** ORDER - 1          # 511 = 7 x 73 non-zero states
+STATE_MASK = 2 ** ORDER - 1      # the LFSR's nine bits
 ZERO_LOAD = 0x1FF                # the state that s = 0 loads
 S_BITS = 9                       # ID bits 0 to 8, bit 0 in s[0]
 D_BITS = 8                       # ID bits 9 to 16, bit 9 in d[0]
@@ -35,7 +36,7 @@ def step(state):
     The Fibonacci form of x^9 + x^5 + 1 shifting toward the MSB (taps 9 and 5 are state[8] and
     state[4]), as the slot generator's RTL. The new bits obey a(n) = a(n-5) ^ a(n-9).
     """
-    return ((state << 1) & ZERO_LOAD) | (((state >> 8) ^ (state >> 4)) & 1)
+    return ((state << 1) & STATE_MASK) | (((state >> 8) ^ (state >> 4)) & 1)
 
 
 def sequence(state, steps):
