@@ -451,8 +451,9 @@ them, from ``.ci/run`` on commit b9173fd.
        macro128_samples). The macro deck's clock falls just before its rising edge and the population's
        operating points go straight to gmin stepping (design failures).
      - The clean-clone run: 192.2 CPU-minutes and 58.4 minutes (four decks at once), 197 and 37.0 on
-       a8aef1e (eight), 193.9 and 36.8 on b9173fd with the slot generator: over the cap and the aim, on
-       the pending list (ci_cpu), with the benches' spans in the README.
+       a8aef1e (eight), 193.9 and 36.8 on b9173fd with the slot generator, 178.5 and 34.5 on fe1565d
+       with the same decks: within the cap by 1.5 in the latest run only and over the aim of 150 in
+       every run, on the pending list (ci_cpu), with the benches' spans in the README.
    * - S4
      - FOLD[3:0] named folds that exist only at 128 bits.
      - blocks the 64-bit build

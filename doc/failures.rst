@@ -455,9 +455,10 @@ latch voltages at every point. Eight copies of one population chunk at once took
 against 36.2 s for four, so CI was run with signoff at four decks at once: 192.2 CPU-minutes and 58.4
 minutes on commit ea90d63, no better than the spread of about 10% between runs of the same decks here,
 and the four-deck limit was taken out again. ngspice's device bypass cut the macro deck's load time by
-about a tenth, but moved its idle current from 3.591 to 3.812 nA, so it is not used. The cap stays
-missed (pending list, ci_cpu); the 128-bit deck's second sample, which signoff requires, accounts for
-about 17.7 CPU-minutes of it.
+about a tenth, but moved its idle current from 3.591 to 3.812 nA, so it is not used. With the slot
+generator the clean-clone run took 193.9 CPU-minutes on commit b9173fd and 178.5 on commit fe1565d for the
+same decks, within the cap by 1.5 there and over the aim of 150 in every run (pending list, ci_cpu); the
+128-bit deck's second sample, which signoff requires, accounts for about 17 CPU-minutes of it.
 
 The lasting-collision share lost digits
 ---------------------------------------

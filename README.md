@@ -353,28 +353,29 @@ they compare as two samples each.
 ### Run times
 
 The latest clean-clone `.ci/run` with an empty HOME and the distribution's python3 first on PATH, on
-commit b9173fd, took 36.8 minutes of wall time and 193.9 CPU-minutes on eight cores (user 188.6, sys 5.3,
-from GNU time), all three configurations SIGNOFF PASS. Both miss the cap of 180 CPU-minutes and the aim of
-30 minutes, which stand on the pending list (ci_cpu). The spans of the run folders' file times, summed over
-each bench's runs:
+commit fe1565d, took 34.5 minutes of wall time and 178.5 CPU-minutes on eight cores (user 173.4, sys 5.1,
+from GNU time), all three configurations SIGNOFF PASS. That is within the cap of 180 CPU-minutes by 1.5,
+but over the aim of 150 and the aim of 30 minutes, and the same decks took 193.9 CPU-minutes on commit
+b9173fd, whose work is the same but for the population bench's shared integration; both stand on the
+pending list (ci_cpu). The spans of the run folders' file times, summed over each bench's runs:
 
 | Bench | Runs | CPU-minutes | Each run, minutes |
 |---|---|---|---|
-| macro | 10 | 69.5 | 6.5 to 7.7 |
-| population | 10 | 40.7 | 3.5 to 5.3 |
-| macro128 | 2 | 34.5 | 17.2 to 17.3 |
-| offset | 10 | 9.0 | 0.8 to 1.0 |
-| vote | 2 | 8.5 | 4.2 to 4.3 |
-| column_read16 | 10 | 8.1 | 0.7 to 1.1 |
-| flow (both builds) | 1 | 4.4 | 4.4 |
-| column_read | 10 | 3.5 | 0.2 to 0.5 |
+| macro | 10 | 63.1 | 6.0 to 7.0 |
+| population | 10 | 36.3 | 2.9 to 4.6 |
+| macro128 | 2 | 32.8 | 16.3 to 16.6 |
+| offset | 10 | 9.3 | 0.8 to 1.0 |
+| vote | 2 | 7.3 | 3.7 |
+| column_read16 | 10 | 6.9 | 0.6 to 1.2 |
+| flow (both builds) | 1 | 3.8 | 3.8 |
+| column_read | 10 | 3.4 | 0.2 to 0.5 |
 | cell_offset | 10 | 2.9 | 0.2 to 0.4 |
-| row_read | 10 | 1.2 | 0.1 to 0.2 |
+| row_read | 10 | 1.2 | about 0.1 |
 | logic (both builds) | 1 | 0.1 | 0.1 |
 
-The spec group of `dhomark` took 31.2 minutes of wall time and its three faults 7 s; the periphery's
-configuration took 133 s of spec and 147 s of DRC, LVS and extraction for the leaves, both arrays and both
-macros. Earlier runs are in git.
+The spec group of `dhomark` took 29.1 minutes of wall time and its three faults 7 s; the periphery's
+configuration took 118 s of spec. Every figure that the macro deck printed equals the run on b9173fd.
+Earlier runs are in git.
 
 ## Use
 
