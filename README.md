@@ -390,7 +390,7 @@ Both depend on `make deps`, which makes a virtual environment under `build/venv`
 distribution's `python3 -m venv` and installs `requirements.txt` into it; every Python step of the
 Makefile and the benches runs in it. `make id`
 gives bit i of the ID as cell 8 x row + column, and bit 0 is the first bit out of SDO; the mask's bit c
-is column c of row 0. In a fresh clone with an empty HOME on commit fadb547 it took 7.1 minutes and ended with `tt_sample_1: ID 0x3aedb780717f8c53, row-0 mask 0x21` and `tt_sample_2: ID 0xfa520f0ffce4efe4, row-0 mask 0xa0`. `make check` is the test command that CI runs through `.ci/run`. Other
+is column c of row 0. In a fresh clone with an empty HOME and the distribution's python3 first on PATH, on commit f7406fa, it took 6.3 minutes and ended, as on commit fadb547, with `tt_sample_1: ID 0x3aedb780717f8c53, row-0 mask 0x21` and `tt_sample_2: ID 0xfa520f0ffce4efe4, row-0 mask 0xa0`. `make check` is the test command that CI runs through `.ci/run`. Other
 targets: `make layout` (GDS into `build/gds/`), `make flow` (the sequencer through the stock OpenROAD
 flow into `build/flow/`), `make plots` (the datasheet's plots, from the last `make check`), `make macro128` (outside CI, the 128-bit deck at tt and sf, about 15 minutes on eight cores), `make
 crossings` (outside CI, about 10 minutes on eight cores) and `make macro-extracted` (outside CI, about
