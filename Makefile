@@ -12,7 +12,7 @@ CELL_CONFIG := signoff/dhomark_cell.toml
 MACRO_CONFIG := signoff/dhomark_macro.toml
 PERIPHERY := dh_trigdrv dh_wldrv dh_skewdrv dh_blpre dh_colsa dh_outlatch
 
-.PHONY: all deps levels layout plots test signoff id check crossings macro-extracted macro128 flow clean
+.PHONY: all deps levels layout implants plots test signoff id check crossings macro-extracted macro128 flow clean
 all: cosim levels layout
 
 include mk/sequencer.mk
@@ -65,6 +65,14 @@ build/lef/dh_macro_pins.rst build/lef/dh_macro128_pins.rst: build/lef/%_pins.rst
 build/gds/dh_%.gds: layout/dh_%.py layout/dh_bitcell.py
 	$(KLAYOUT_PYTHON) $< $@
 
+# The kit's rules psd.5a and nsd.5a (implant enclosure of diffusion and tap), which the kit's KLayout
+# deck lacks, on every drawn cell: layout/implant_enclosure.drc, which fails on any marker.
+DRAWN := dh_bitcell $(PERIPHERY) dh_array dh_macro dh_array128 dh_macro128
+implants: layout
+	status=0; for cell in $(DRAWN); do \
+		klayout -b -r layout/implant_enclosure.drc -rd input=build/gds/$$cell.gds -rd top_cell=$$cell \
+			|| status=1; done; exit $$status
+
 # The plots in doc/ are generated and committed: the layout from the GDS, the others from the last
 # `make signoff` or `make check` in build/signoff/dhomark.
 plots: deps layout
@@ -98,7 +106,7 @@ id: deps all
 	signoff sim $(CONFIG) macro --corner tt
 	$(PYTHON) benches/show_id.py build/signoff/dhomark.sim.macro/spec/macro
 
-check: deps all test
+check: deps all implants test
 	$(SIGNOFF_ALL); echo "PENDING (signoff/pending):"; cat signoff/pending; exit $$status
 
 # Outside CI: each block's shortest bench at the crossings of the specification's ranges. The record

@@ -1007,7 +1007,10 @@ and precharge, from the outside in) one 13.4 um tiling row of its bitline edge, 
 drivers sit on the opposite bitline edge, where nothing else abuts. ``layout/dh_macro.py`` places them
 by abutment and draws the straps between them; the macro's area is signoff's area_um2 of the drawn
 dh_macro, which counts the half rails and wells that reach past the leaves' frames (``.ci/run`` in a
-clean clone on commit ae6b12b; the other rows' areas are unchanged since commit 5cd6861).
+clean clone on commit ae6b12b; the other rows' areas are unchanged since commit 5cd6861). "DRC clean"
+in the table below is signoff's DRC, the kit's KLayout deck and Magic's full rules, together with
+``layout/implant_enclosure.drc``, which checks the kit's implant enclosure rules psd.5a and nsd.5a that
+the kit's KLayout deck lacks (0 markers in every drawn cell, ``make implants``).
 
 .. list-table::
    :header-rows: 1

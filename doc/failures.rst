@@ -478,3 +478,15 @@ run the whole bench about a dozen times, took 194 s, where the whole unit suite 
 hop is one step, so the period case now sends its FRAMEs 8 clocks apart (every other hop keeps 257, the least
 the generator allows), and the period check builds the bit sequence once: about 1.3 s a build, the same
 checks of the RTL, and 45 s for the logic bench's unit tests.
+
+Implant enclosure of the trigger driver's output pmos
+-----------------------------------------------------
+
+The psdm of the output pmos in dh_trigdrv ended 0.08 um past the pmos diffusion, where it met the nsdm of
+the well tap beside it, against the 0.125 um of the kit's rule psd.5a; the fault stood once in each row
+slice, 8 markers in dh_macro and 16 in dh_macro128. The kit's KLayout deck has no psd.5a or nsd.5a rule,
+and Magic's full rules did not flag it, so signoff's DRC passed. The two implants now meet halfway between
+the diffusion and the tap, 0.135 um from each, which moves only psdm and nsdm (an XOR of the old and new
+GDS of dh_trigdrv, dh_macro and dh_macro128 differs on those two layers alone) and leaves Magic's
+extraction of dh_trigdrv the same line for line, so no bench figure moves. ``layout/implant_enclosure.drc``
+checks both rules on every drawn cell in ``make check``.

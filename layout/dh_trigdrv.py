@@ -422,7 +422,7 @@ def build(out):
 
     # OUTPUT PMOS
     # Four TRIGN fingers on EARLY5, then eight TRIGP fingers on LATE5, sources up to the rail.
-    pmos, _, _ = mos(d, 0.3, PMOS_BOTTOM, 15.0, 0.18, 12, poly=(PMOS_BOTTOM - BARS[0], 0.13))
+    pmos, _, pmos_right = mos(d, 0.3, PMOS_BOTTOM, 15.0, 0.18, 12, poly=(PMOS_BOTTOM - BARS[0], 0.13))
     for x in pmos[::2]:
         extend(d, x, PMOS_BOTTOM + 14.7, HEIGHT)
     bus = (PMOS_BOTTOM - 0.45, PMOS_BOTTOM - 0.15)
@@ -431,12 +431,15 @@ def build(out):
     extend(d, out_n[0], NMOS_TOP - 0.3, bus[1])
     d.box(MET1, out_n[0] - 0.115, bus[0], pmos[3] + 0.115, bus[1])
     d.box(MET1, pmos[5] - 0.115, bus[0], 6.98, bus[1])
-    d.box(PSDM, 0, PMOS_BOTTOM - 0.125, 6.2, HEIGHT - 0.33)
 
-    # The rail's tap is too far from the bottom of the output pmos, so a tap stands beside it.
-    well_tap = (6.39, 6.8)
+    # The rail's tap is too far from the bottom of the output pmos, so a tap stands beside it, one
+    # diffusion spacing (0.27 um) right of the pmos diffusion. The two implants meet halfway between
+    # them, so each encloses its own by 0.135 um, over the 0.125 um of the kit's rules psd.5a and nsd.5a.
+    well_tap = (pmos_right + 0.27, pmos_right + 0.68)
+    implant_split = (pmos_right + well_tap[0]) / 2
+    d.box(PSDM, 0, PMOS_BOTTOM - 0.125, implant_split, HEIGHT - 0.33)
     d.box(TAP, well_tap[0], PMOS_BOTTOM, well_tap[1], PMOS_BOTTOM + 2.0)
-    d.box(NSDM, 6.2, PMOS_BOTTOM - 0.125, WIDTH, HEIGHT - 0.33)
+    d.box(NSDM, implant_split, PMOS_BOTTOM - 0.125, WIDTH, HEIGHT - 0.33)
     tap_x = (well_tap[0] + well_tap[1]) / 2
     for yc in contact_rows(2.0):
         d.licon(tap_x, PMOS_BOTTOM + yc)
