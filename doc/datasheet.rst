@@ -1010,7 +1010,8 @@ dh_macro, which counts the half rails and wells that reach past the leaves' fram
 clean clone on commit ae6b12b; the other rows' areas are unchanged since commit 5cd6861). "DRC clean"
 in the table below is signoff's DRC, the kit's KLayout deck and Magic's full rules, together with
 ``layout/implant_enclosure.drc``, which checks the kit's implant enclosure rules psd.5a and nsd.5a that
-the kit's KLayout deck lacks (0 markers in every drawn cell, ``make implants``).
+the kit's KLayout deck lacks (0 markers in every drawn cell, ``make implants`` in ``.ci/run`` in a clean
+clone on commit 1afdfa6).
 
 .. list-table::
    :header-rows: 1

@@ -412,7 +412,9 @@ The kit's KLayout deck (`libs.tech/klayout/drc`), which signoff's DRC runs, has 
 enclosure of diffusion and tap (the kit's psd.5a and nsd.5a, 0.125 um except at a butting edge).
 `layout/implant_enclosure.drc` checks them, and the unit tests hold its known answers on small drawn
 cases. `make implants`, and so `make check`, runs it on the bit cell, the six periphery leaves, both
-arrays and both macros, and fails on any marker; each cell's line in the log gives its count.
+arrays and both macros, and fails on any marker; each cell's line in the log gives its count. In `.ci/run` in a clean clone with an
+empty HOME on commit 1afdfa6 it gave 0 markers in all eleven cells, and all three configurations ended
+SIGNOFF PASS (31.3 minutes, 157.0 CPU-minutes on eight cores).
 
 ## Files
 
