@@ -1,7 +1,8 @@
 # Implant enclosure of diffusion and tap, the kit's rules psd.5a/psd.5b and nsd.5a/nsd.5b: psdm (nsdm)
 # encloses every p+ (n+) diffusion or tap by at least 0.125 um, except at a butting edge, where p+ and
 # n+ active meet. The kit's KLayout deck in libs.tech/klayout/drc has no such rule, so this deck checks
-# it on its own. It flags active covered by neither implant too, since such an edge has no enclosure.
+# it on its own. Diffusion (the rules' a part) and tap (their b part) are reported together, as psd.5a
+# and nsd.5a. It flags active covered by neither implant too, since such an edge has no enclosure.
 #
 #   klayout -b -r layout/implant_enclosure.drc -rd input=CELL.gds -rd top_cell=CELL [-rd report=FILE]
 #

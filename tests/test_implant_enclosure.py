@@ -13,7 +13,7 @@ DECK = ROOT / "layout" / "implant_enclosure.drc"
 # 0.2 um round it unless the case says otherwise.
 DIFF, TAP, NSDM, PSDM = (65, 20), (65, 44), (93, 44), (94, 20)
 CASES = {
-    # psdm 0.08 um past the right edge of a p+ diffusion, as the output pmos of dh_trigdrv once had
+    # psdm 0.08 um past the right edge of a p+ diffusion
     "short": ([(*DIFF, 0, 0, 1, 1), (*PSDM, -0.2, -0.2, 1.08, 1.2)], {"psd.5a": 1, "nsd.5a": 0, "implant": 0}),
     "exact": ([(*DIFF, 0, 0, 1, 1), (*PSDM, -0.125, -0.125, 1.125, 1.125)], {"psd.5a": 0, "nsd.5a": 0, "implant": 0}),
     # the diffusion's edge on the implant's edge, with nsdm but no n+ active beyond it
@@ -27,14 +27,16 @@ CASES = {
     "bare": ([(*DIFF, 0, 0, 1, 1), (*PSDM, -0.2, -0.2, 0.5, 1.2)], {"implant": 1}),
 }
 
+# One KLayout process draws every case, each into its own GDS with its top cell "case".
 DRAW = """
 import pya
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("case")
-for layer, datatype, x0, y0, x1, y1 in {boxes}:
-    top.shapes(layout.layer(layer, datatype)).insert(pya.DBox(x0, y0, x1, y1))
-layout.write({out!r})
+for out, boxes in {cases}:
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("case")
+    for layer, datatype, x0, y0, x1, y1 in boxes:
+        top.shapes(layout.layer(layer, datatype)).insert(pya.DBox(x0, y0, x1, y1))
+    layout.write(out)
 """
 
 
@@ -45,11 +47,17 @@ def klayout():
     return path
 
 
-def run_deck(tmp_path, name, boxes):
-    gds = tmp_path / f"{name}.gds"
-    script = tmp_path / f"{name}.py"
-    script.write_text(DRAW.format(boxes=boxes, out=str(gds)))
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("implant_cases")
+    cases = [(str(folder / f"{name}.gds"), boxes) for name, (boxes, _) in sorted(CASES.items())]
+    script = folder / "draw.py"
+    script.write_text(DRAW.format(cases=cases))
     subprocess.run([klayout(), "-b", "-r", str(script)], check=True, capture_output=True, timeout=60)
+    return folder
+
+
+def run_deck(gds):
     result = subprocess.run([klayout(), "-b", "-r", str(DECK), "-rd", f"input={gds}", "-rd", "top_cell=case"],
                             capture_output=True, text=True, timeout=60)
     counts = {match[0]: int(match[1]) for match in re.findall(r"^case (\S+): (\d+)", result.stdout, re.M)}
@@ -57,9 +65,9 @@ def run_deck(tmp_path, name, boxes):
 
 
 @pytest.mark.parametrize("name", sorted(CASES))
-def test_known_answers(tmp_path, name):
-    boxes, expected = CASES[name]
-    status, counts, stdout = run_deck(tmp_path, name, boxes)
+def test_known_answers(drawn, name):
+    _, expected = CASES[name]
+    status, counts, stdout = run_deck(drawn / f"{name}.gds")
     assert {"psd.5a", "nsd.5a", "implant"} <= counts.keys(), stdout
     for rule, count in expected.items():
         assert counts[rule] == count, (rule, stdout)
