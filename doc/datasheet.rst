@@ -1011,7 +1011,7 @@ clean clone on commit ae6b12b; the other rows' areas are unchanged since commit 
 in the table below is signoff's DRC, the kit's KLayout deck and Magic's full rules, together with
 ``layout/implant_enclosure.drc``, which checks the kit's implant enclosure rules psd.5a and nsd.5a that
 the kit's KLayout deck lacks (0 markers in every drawn cell, ``make implants`` in ``.ci/run`` in a clean
-clone on commit 1afdfa6).
+clone on commit 8c30e73).
 
 .. list-table::
    :header-rows: 1

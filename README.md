@@ -413,8 +413,9 @@ enclosure of diffusion and tap (the kit's psd.5a and nsd.5a, 0.125 um except at 
 `layout/implant_enclosure.drc` checks them, and the unit tests hold its known answers on small drawn
 cases. `make implants`, and so `make check`, runs it on the bit cell, the six periphery leaves, both
 arrays and both macros, and fails on any marker; each cell's line in the log gives its count. In `.ci/run` in a clean clone with an
-empty HOME on commit 1afdfa6 it gave 0 markers in all eleven cells, and all three configurations ended
-SIGNOFF PASS (31.3 minutes, 157.0 CPU-minutes on eight cores).
+empty HOME on commit 8c30e73 it gave 0 markers in all eleven cells, and all three configurations ended
+SIGNOFF PASS (30.3 minutes wall, 153.5 CPU-minutes of user and sys time on eight cores). `make id` in a
+fresh clone with an empty HOME on the same commit took 5.0 minutes and printed the IDs and masks above.
 
 ## Files
 
